@@ -1,0 +1,67 @@
+# ----------------------------------------------------------------------------
+# Makefile    Build, characterise and sign off the input path
+# ----------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+SIGNOFF  := signoff/ossamux.toml
+SIZES    := cells/sizes.txt
+LIB      := $(wildcard lib/ossamux/*.tcl)
+CELLS    := tg_switch gate_driver mux_channel
+
+NETLISTS := $(CELLS:%=build/cells/%.spice)
+GDS      := build/gds/gate_driver.gds build/gds/mux_channel.gds
+
+.PHONY: all netlists gds extract skew test unit signoff clean
+
+all: netlists gds skew
+
+# ----------------------------------------------------------------------------
+# Netlists and layouts
+# ----------------------------------------------------------------------------
+
+netlists: $(NETLISTS)
+
+$(NETLISTS) &: $(SIZES) $(LIB) bin/ossamux
+	tclsh bin/ossamux netlist $(SIZES) build/cells
+
+gds: $(GDS)
+
+build/gds/gate_driver.gds: layout/gate_driver.tcl layout/common.tcl $(SIZES) $(LIB)
+	@mkdir -p build/log
+	rm -f $@
+	$(MAGIC) layout/gate_driver.tcl </dev/null >build/log/gate_driver.log 2>&1 || (tail -20 build/log/gate_driver.log; exit 1)
+	test -s $@
+
+build/gds/mux_channel.gds: layout/mux_channel.tcl layout/tg_switch.tcl layout/rings.tcl \
+		layout/common.tcl build/gds/gate_driver.gds $(SIZES) $(LIB)
+	@mkdir -p build/log
+	rm -f $@
+	$(MAGIC) layout/mux_channel.tcl </dev/null >build/log/mux_channel.log 2>&1 || (tail -20 build/log/mux_channel.log; exit 1)
+	test -s $@
+
+# ----------------------------------------------------------------------------
+# Characterisation
+# ----------------------------------------------------------------------------
+
+extract: netlists gds
+	signoff extract $(SIGNOFF) gate_driver mux_channel
+
+skew: extract
+	tclsh bin/ossamux skew
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+unit: netlists gds
+	tclsh tests/all.tcl
+
+signoff: netlists gds
+	signoff run $(SIGNOFF)
+
+test: netlists gds
+	bash tests/run
+
+clean:
+	rm -rf build

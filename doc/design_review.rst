@@ -1,0 +1,88 @@
+=========================
+Ossamux Design Review
+=========================
+
+1 Scope
+=======
+
+The plan of the input path was broken down by reviewers who had no part in it and who worked concrete cases against the requirements alone. A second review of the plan added two cases, which were each run again here on the kit's models before they were entered. Each fault is listed with its fix and with the test or run that covers it. A cover marked *to come* is not built yet and stands in ``signoff/pending``.
+
+2 Findings
+==========
+
+The findings of the first review are listed in the following table, most serious first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A channel ring around the nfet and pfet rings still closed around the devices when one inner ring had a gap, so the ring check passed a planted gap.
+     - high
+     - Rings are never nested. The nfet sits in its own substrate-tap ring and the pfet well in its own n-tap ring (``layout/mux_channel.tcl``), and the ring check judges each ring alone.
+     - drc, lvs and pex of mux_channel (existing). The ring check and the ring-gap fault (to come).
+   * - 2
+     - The kit has no section for ss or ff transistors with high or low passives, so one ``.lib`` line per corner cannot build ss_hot, ss_cold or ff_hot. The tool's own ss sweep saw res_high_po 12 % and the MIM 10 % low.
+     - high
+     - The loader writes the transistor section and then includes the kit's resistor and capacitor parameter files of the corner.
+     - The loader-against-signoff test at every corner (to come). The phase-skew run includes the same files by hand (existing).
+   * - 3
+     - An nfet of 24 um² at L 0.18 gave a 40-sample sigma of 1.61 %, over the 1.5 % limit, and a 40-sample sigma has an 11 % standard error.
+     - high
+     - The nfet starts at 160/0.25, and the design target is 1.2 % true sigma, confirmed by 500 samples.
+     - ron_mismatch row and the 500-sample run (to come). The sizes file holds 160/0.25 in 32 fingers (existing).
+   * - 4
+     - At the drawn finger width the nfet at L 0.18 leaks 11 to 21 pA/um, so the width that mismatch needs leaks 2.6 to 5.9 nA.
+     - high
+     - Both switch devices use L 0.25, drawn in 5 um fingers.
+     - leakage row at ff_hot and the sizing sweep at the drawn finger width (to come).
+   * - 5
+     - A driver of two inverters in series put one gate delay between the phases. The dummy on the early phase turned on while the main nfet was still closed, leaving about 22 fC (5.9 mV) on out.
+     - high
+     - gate_driver makes en through a pass gate and two inverters and en_b through three inverters, so both phases leave through the same two output stages.
+     - phase-skew run on the extracted gate_driver at tt and ss_cold (existing, see the phase-skew report). Pedestal row at tt (to come).
+   * - 6
+     - With a slow and cold pfet of about 250 um and half-size dummies, each off channel loads out with 0.45 to 0.7 pF, so the series resistor and Ron may total only 245 to 320 Ohm.
+     - medium
+     - The budget was worked again with these loads, and the dummy size is traded against bandwidth in the pedestal study.
+     - bandwidth row at ss_hot and the sizing sweep with the off-channel load (to come).
+   * - 7
+     - check-loader compared the sample spread with a coefficient fitted through the same loader, so under the planted loader fault it read 0 >= 0 or divided by zero.
+     - medium
+     - The Pelgrom coefficient is read from the kit's models_global.spice. A zero estimate fails, and the check also asserts that two seeds differ and one seed repeats.
+     - check-loader tests and the loader fault (to come).
+   * - 8
+     - One-hot select with deselect before select at the pins still let the new pfet close 100 to 250 ps before the old nfet opened, and it ruled out the all-off state.
+     - low
+     - At most one select is high, with at least 1 ns between the old select falling and the new one rising.
+     - energy bench and a break-before-make transient in the datasheet (to come).
+
+3 Cases of the second review
+============================
+
+The second review gave the cases in the following table. Each was run once on the schematic before it was entered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - The bandwidth row is measured only at 0.9 V, yet near 1.0 V both switch devices are weak. Eight schematic channels (Wn 160/0.25, Wp 250/0.25, half-size dummies) on the MIM with 70 Ohm in series gave 154 MHz at 0.9 V but 38.6 MHz at 1.0 V at ss and 27 C, and 89 MHz at 1.0 V at ss and 85 C (bandwidth range report).
+     - high
+     - None yet. The bandwidth bench must take the least figure over inputs from 0 to 1.8 V at ss_hot and ss_cold, and the switch and the load on out must be sized against that figure before mux8 is laid out.
+     - bandwidth bench and the sizing sweep (to come, listed as plan:case:bandwidth_range).
+   * - 10
+     - A positive 2 kV HBM pulse on an input with vss grounded flows through the diode to vdd and has no return path, because the block holds no vdd-to-vss clamp and the plan leaves none to the chip.
+     - high
+     - None yet. The pad cell must either hold a rail clamp for 1.3 A or state the clamp that the chip must provide, with its largest voltage and bus resistance, in the pad cell study.
+     - pad cell study (to come, listed as plan:case:esd_rail_clamp).
