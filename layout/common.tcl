@@ -52,11 +52,12 @@ namespace eval ::layout {
 # ----------------------------------------------------------------------------
 
 proc ::layout::begin {cell} {
+    global root
     drc off
     snap internal
-    if {[lsearch [cellname list allcells] $cell] >= 0} {
-        cellname delete $cell
-    }
+
+    # A stale .mag would be loaded with its old instances, so start empty
+    file delete [file join $root build mag $cell.mag]
     load $cell -silent
     select top cell
     erase
@@ -68,8 +69,12 @@ proc ::layout::finish {cell} {
     global root
     file mkdir [file join $root build mag] [file join $root build gds]
     select top cell
-    cellname filepath $cell [file join $root build mag]
+
+    # save writes into the working folder, whatever path it is given
+    set here [pwd]
+    cd [file join $root build mag]
     save $cell
+    cd $here
     gds write [file join $root build gds $cell.gds]
 }
 
@@ -104,9 +109,11 @@ proc ::layout::wipe {layer x1 y1 x2 y2} {
 proc ::layout::pin {name layer x1 y1 x2 y2 index {class inout}} {
     box [um $x1] [um $y1] [um $x2] [um $y2]
     label $name FreeSans 0.1um 0 0 0 c $layer
-    port $name index $index
-    port $name class $class
-    port $name use [expr {$name in {vdd vss} ? ($name eq "vdd" ? "power" : "ground") : "signal"}]
+    select area label
+    port make $index
+    port class $class
+    port use [expr {$name eq "vdd" ? "power" : ($name eq "vss" ? "ground" : "signal")}]
+    select clear
 }
 
 # Stack of vias from metal1 (or metal2) up to metal2 or metal3, centred on

@@ -51,7 +51,10 @@ set pring [lindex [::rings::around n {*}[dict get $plan pring]] 1]
 # Driver above the pfet well
 # ----------------------------------------------------------------------------
 
-set driver_x 0.0
+# The driver is placed with its en pin over the en wire of the switch.
+lassign [dict get $pins en] ex1 - ex2 -
+set en_x [expr {([lindex [dict get $plan en] 0] + [lindex [dict get $plan en] 2]) / 2.0}]
+set driver_x [expr {round(200 * ($en_x - ($ex1 + $ex2) / 2.0)) / 200.0}]
 set driver_y [expr {[lindex [dict get $plan well] 3] + 1.0}]
 box 0 0 0 0
 getcell gate_driver child 0 0 parent [::layout::um $driver_x] [::layout::um $driver_y]
