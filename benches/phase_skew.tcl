@@ -10,6 +10,7 @@ package require ossamux::skew
 set options [dict create \
     -driver [file join $root build extracted gate_driver.spice] \
     -load   [file join $root build cells tg_switch.spice] \
+    -channel [file join $root build extracted mux_channel.spice] \
     -out    [file join $root build skew]]
 foreach {key value} $argv {
     if {![dict exists $options $key]} {
@@ -20,6 +21,7 @@ foreach {key value} $argv {
 }
 set driver [dict get $options -driver]
 set load   [dict get $options -load]
+set channel [dict get $options -channel]
 set out    [dict get $options -out]
 
 set limit     150.0
@@ -43,6 +45,39 @@ foreach corner $corners {
     } message]} {
         lappend failures "$corner: $message"
     }
+}
+
+# Gates of the extracted channel, where wiring separates each gate from
+# the driver output
+set channel_results [dict create]
+if {[catch {set gates [ossamux::skew::gate_groups $channel mux_channel]} message]} {
+    lappend failures "channel: $message"
+} else {
+    foreach corner $corners {
+        if {[catch {
+            set deck [ossamux::skew::channel_deck $corner $channel $gates [file join $out ${corner}_channel] meas]
+            set text [ossamux::skew::simulate $deck]
+            set values [ossamux::skew::measures $text [ossamux::skew::channel_names $gates]]
+            dict set channel_results $corner [ossamux::skew::channel_figures $values $gates]
+            if {$corner eq $check} {
+                set channel_values $values
+            }
+        } message]} {
+            lappend failures "$corner channel: $message"
+        }
+    }
+}
+
+# The channel measures are checked the same way, on the first gate of
+# each group
+set channel_checked {}
+if {[dict exists $channel_results $check] && [catch {
+    set deck [ossamux::skew::channel_deck $check $channel $gates [file join $out ${check}_channel_wave] wave]
+    ossamux::skew::simulate $deck
+    set channel_checked [ossamux::skew::channel_from_waveform \
+        [file join $out ${check}_channel_wave wave.txt] $gates]
+} message]} {
+    lappend failures "$check channel waveform check: $message"
 }
 
 # Check the measure on the same netlist, in its own run with crossings found
@@ -92,6 +127,38 @@ dict for {corner figures} $results {
     }
 }
 
+if {[dict size $channel_results] > 0} {
+    lappend lines ""
+    lappend lines "channel [file normalize $channel]"
+    lappend lines "gate delays at the devices, least / mean / greatest in ps; skews of the means"
+    lappend lines [format "%-8s %-8s %-20s %-20s %-20s %-20s %9s %9s %9s" corner sel \
+        main_n dummy_n main_p dummy_p n_p_ps n_dum_ps p_dum_ps]
+    dict for {corner figures} $channel_results {
+        dict for {edge row} $figures {
+            set cells {}
+            foreach group {main_n dummy_n main_p dummy_p} {
+                lassign [dict get $row $group] least greatest mean
+                lappend cells [format "%5.0f/%5.0f/%5.0f" $least $mean $greatest]
+            }
+            lappend lines [format "%-8s %-8s %-20s %-20s %-20s %-20s %9.1f %9.1f %9.1f" \
+                $corner $edge {*}$cells [dict get $row nfet_pfet_ps] \
+                [dict get $row nfet_dummy_ps] [dict get $row pfet_dummy_ps]]
+            foreach figure {nfet_pfet_ps nfet_dummy_ps pfet_dummy_ps} {
+                set value [dict get $row $figure]
+                lappend skews $value
+                if {abs($value) > $limit} {
+                    lappend failures [format "%s %s sel channel %s: |%.1f| ps over %g ps" \
+                        $corner $edge $figure $value $limit]
+                }
+            }
+            if {$edge eq "falling" && [dict get $row nfet_pfet_ps] > 0} {
+                lappend failures [format "%s falling sel channel: main nfet %.1f ps after main pfet" \
+                    $corner [dict get $row nfet_pfet_ps]]
+            }
+        }
+    }
+}
+
 if {[llength $skews] > 0} {
     lappend lines ""
     lappend lines [format "worst skew %.1f ps, limit %g ps" [ossamux::skew::worst $skews] $limit]
@@ -110,6 +177,24 @@ if {[dict size $checked] > 0} {
             if {abs($difference) > $tolerance} {
                 lappend failures [format "%s %s %s: waveform %.1f ps against meas %.1f ps" \
                     $check $edge $figure $found $measured]
+            }
+        }
+    }
+}
+
+if {[dict size $channel_checked] > 0} {
+    lappend lines ""
+    lappend lines "check at $check, first gate of each group from the channel waveform (own run), tolerance $tolerance ps"
+    dict for {edge row} $channel_checked {
+        dict for {group found} $row {
+            set measured [expr {([dict get $channel_values [string tolower "g_${group}_0_$edge"]] \
+                - [dict get $channel_values sel_$edge]) * 1e12}]
+            set difference [expr {$found - $measured}]
+            lappend lines [format "  %-8s %-8s meas %8.1f  waveform %8.1f  difference %6.2f" \
+                $edge $group $measured $found $difference]
+            if {abs($difference) > $tolerance} {
+                lappend failures [format "%s %s %s gate: waveform %.1f ps against meas %.1f ps" \
+                    $check $edge $group $found $measured]
             }
         }
     }

@@ -45,7 +45,7 @@ The findings of the first review are listed in the following table, most serious
      - A driver of two inverters in series put one gate delay between the phases. The dummy on the early phase turned on while the main nfet was still closed, leaving about 22 fC (5.9 mV) on out.
      - high
      - gate_driver makes en through a pass gate and two inverters and en_b through three inverters, so both phases leave through the same two output stages.
-     - phase-skew run on the extracted gate_driver at tt and ss_cold (existing, see the phase-skew report). Pedestal row at tt (to come).
+     - phase-skew run on the extracted gate_driver and mux_channel at tt and ss_cold, worst 49 ps against 150 ps (existing, Gate Driver Phase Skew, section 4). Pedestal row at tt (to come).
    * - 6
      - With a slow and cold pfet of about 250 um and half-size dummies, each off channel loads out with 0.45 to 0.7 pF, so the series resistor and Ron may total only 245 to 320 Ohm.
      - medium

@@ -221,4 +221,93 @@ test skew-deck-ss-cold {ss_cold reads the high resistance and capacitance files}
          [regexp {parameters_cap_high} $text] [regexp {num_threads=1} $text]
 } -result {1 1 1 1}
 
+# ----------------------------------------------------------------------------
+# Gate groups of the extracted channel
+# ----------------------------------------------------------------------------
+
+set channel [file join $root tests cases channel_small.spice]
+
+test skew-groups-classify {main and dummy gates are told apart, edges and driver left out} -body {
+    set groups [ossamux::skew::gate_groups $channel mux_channel]
+    list [dict get $groups main_n] [dict get $groups dummy_n] \
+         [dict get $groups main_p] [dict get $groups dummy_p]
+} -result {{en__a_1t2 en__a_1t7} en_b__a_9t1 en_b__a_9t3 en__a_1t9}
+
+test skew-groups-missing-group {a channel without a pfet dummy fails} -body {
+    set handle [open $channel r]
+    set text [read $handle]
+    close $handle
+    regsub -line {^X4 .*$} $text {} text
+    ossamux::skew::gate_groups [write no_dummy.spice $text] mux_channel
+} -returnCodes error -match glob -result {*no dummy_p device found}
+
+test skew-groups-wrong-phase {a main nfet on en_b fails} -body {
+    set handle [open $channel r]
+    set text [read $handle]
+    close $handle
+    regsub {X0 in__1 en__a_1t2} $text {X0 in__1 en_b__a_1t2} text
+    ossamux::skew::gate_groups [write wrong_phase.spice $text] mux_channel
+} -returnCodes error -match glob -result {*X0 is a main_n device with its gate on en_b}
+
+test skew-groups-garbled {a device line with too few fields fails} -body {
+    set handle [open $channel r]
+    set text [read $handle]
+    close $handle
+    regsub -line {^X3 .*$} $text {X3 in__7 en_b__a_9t3} text
+    ossamux::skew::gate_groups [write garbled.spice $text] mux_channel
+} -returnCodes error -match glob -result {*too few fields}
+
+test skew-groups-no-cell {a netlist without the cell fails} -body {
+    ossamux::skew::gate_groups $channel gate_driver
+} -returnCodes error -match glob -result {*holds no subcircuit gate_driver}
+
+test skew-groups-missing-file {a missing netlist fails} -body {
+    ossamux::skew::gate_groups [file join $scratch none.spice] mux_channel
+} -returnCodes error -match glob -result {*cannot be read}
+
+test skew-spread-order {least, greatest and mean do not depend on order} -body {
+    list [ossamux::skew::spread {3 1 2}] [ossamux::skew::spread {1 2 3}] [ossamux::skew::spread {2 3 1}]
+} -result {{1 3 2.0} {1 3 2.0} {1 3 2.0}}
+
+test skew-spread-empty {no values fail} -body {
+    ossamux::skew::spread {}
+} -returnCodes error -match glob -result {no values*}
+
+test skew-spread-garbled {a value that is no number fails} -body {
+    ossamux::skew::spread {1 two 3}
+} -returnCodes error -match glob -result {'two' is not a number}
+
+test skew-channel-sense {a main nfet later than its dummy gives a positive skew} -body {
+    set gates {main_n {a b} dummy_n c main_p d dummy_p e}
+    set values {sel_rising 1e-9 sel_falling 6e-9
+        g_main_n_0_rising 1.30e-9 g_main_n_1_rising 1.32e-9 g_dummy_n_0_rising 1.21e-9
+        g_main_p_0_rising 1.25e-9 g_dummy_p_0_rising 1.40e-9
+        g_main_n_0_falling 6.20e-9 g_main_n_1_falling 6.20e-9 g_dummy_n_0_falling 6.35e-9
+        g_main_p_0_falling 6.30e-9 g_dummy_p_0_falling 6.10e-9}
+    set figures [ossamux::skew::channel_figures $values $gates]
+    list [format %.1f [dict get $figures rising nfet_dummy_ps]] \
+         [format %.1f [dict get $figures rising nfet_pfet_ps]] \
+         [format %.1f [dict get $figures rising pfet_dummy_ps]] \
+         [format %.1f [dict get $figures falling nfet_dummy_ps]] \
+         [format %.1f [dict get $figures falling pfet_dummy_ps]]
+} -result {100.0 60.0 -150.0 -150.0 200.0}
+
+test skew-channel-missing-measure {a gate measure that is missing fails} -body {
+    set gates {main_n a dummy_n c main_p d dummy_p e}
+    set values {sel_rising 1e-9 sel_falling 6e-9 g_main_n_0_rising 1.3e-9}
+    ossamux::skew::channel_figures $values $gates
+} -returnCodes error -match glob -result {*g_dummy_n_0_rising*not known*}
+
+test skew-channel-deck {the channel deck measures every gate on its own phase} -body {
+    set gates [ossamux::skew::gate_groups $channel mux_channel]
+    set deck [ossamux::skew::channel_deck tt $channel $gates [file join $scratch channel]]
+    set handle [open $deck r]
+    set text [read $handle]
+    close $handle
+    list [regexp -all {meas tran g_} $text] \
+         [regexp {g_main_n_1_falling when v\(xchannel.en__a_1t7\)=0.9 fall=1} $text] \
+         [regexp {g_dummy_n_0_falling when v\(xchannel.en_b__a_9t1\)=0.9 rise=1} $text] \
+         [regexp {num_threads=1} $text]
+} -result {10 1 1 1}
+
 cleanupTests

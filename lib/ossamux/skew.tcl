@@ -341,3 +341,266 @@ proc ::ossamux::skew::from_waveform {path} {
 }
 
 package provide ossamux::skew 0.1
+
+# ----------------------------------------------------------------------------
+# Gates of the switch devices in the extracted channel
+# ----------------------------------------------------------------------------
+
+# Phase and sense of each gate group. The main nfet shares en with the pfet
+# dummy, and the main pfet shares en_b with the nfet dummy.
+namespace eval ::ossamux::skew {
+    # group    phase
+    variable groups {
+        main_n   en
+        dummy_n  en_b
+        main_p   en_b
+        dummy_p  en
+    }
+}
+
+# Net of a node of a flat extracted netlist, where the pieces of a net
+# are named NET__suffix
+proc ::ossamux::skew::Net {node} {
+    regsub {__.*$} $node {} net
+    return $net
+}
+
+# Gate nodes of each group, from the subcircuit of a flat extracted netlist
+proc ::ossamux::skew::gate_groups {path cell} {
+    variable groups
+    if {![file readable $path]} {
+        return -code error "netlist $path cannot be read"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    regsub -all {\n\+} $text { } text
+
+    set found [dict create]
+    foreach {group phase} $groups {
+        dict set found $group {}
+    }
+    set inside 0
+    set seen 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} {
+            set inside 1
+            set seen 1
+            continue
+        }
+        if {[regexp -nocase {^\.ends} $line]} {
+            set inside 0
+            continue
+        }
+        if {!$inside || ![regexp -nocase {^x} $line]} {
+            continue
+        }
+        if {[llength $line] < 6} {
+            return -code error "$path: device line '$line' has too few fields"
+        }
+        lassign $line name drain gate source body model
+        switch -glob -- $model {
+            *nfet_01v8 { set type n }
+            *pfet_01v8 { set type p }
+            default    { continue }
+        }
+        set ends [lsort [list [Net $drain] [Net $source]]]
+        set phase [Net $gate]
+        if {$ends eq {in out}} {
+            set group main_$type
+        } elseif {$ends eq {out out} && $phase in {en en_b}} {
+            set group dummy_$type
+        } else {
+            continue
+        }
+        if {[dict get $groups $group] ne $phase} {
+            return -code error "$path: $name is a $group device with its gate on $phase"
+        }
+        dict lappend found $group $gate
+    }
+    if {!$seen} {
+        return -code error "$path holds no subcircuit $cell"
+    }
+    dict for {group gates} $found {
+        if {[llength $gates] == 0} {
+            return -code error "$path: no $group device found"
+        }
+    }
+    return $found
+}
+
+# Least, greatest and mean of a list of numbers
+proc ::ossamux::skew::spread {values} {
+    if {[llength $values] == 0} {
+        return -code error "no values to summarise"
+    }
+    set least {}
+    set greatest {}
+    set sum 0.0
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            return -code error "'$value' is not a number"
+        }
+        if {$least eq "" || $value < $least} {
+            set least $value
+        }
+        if {$greatest eq "" || $value > $greatest} {
+            set greatest $value
+        }
+        set sum [expr {$sum + $value}]
+    }
+    return [list $least $greatest [expr {$sum / [llength $values]}]]
+}
+
+# ----------------------------------------------------------------------------
+# Channel deck and figures
+# ----------------------------------------------------------------------------
+
+proc ::ossamux::skew::Measure {group index edge} {
+    return [string tolower "g_${group}_${index}_$edge"]
+}
+
+# Deck of the extracted channel. Style meas measures the 50 % crossing at
+# every gate, style wave writes sel and the first gate of each group.
+proc ::ossamux::skew::channel_deck {corner netlist gates folder {style meas}} {
+    variable supply
+    variable edge
+    variable rise_at
+    variable fall_at
+    variable stop
+    variable input
+    variable sample
+    variable edges
+    variable groups
+
+    lassign [Corner $corner] process temp extras
+    if {![file readable $netlist]} {
+        return -code error "netlist $netlist cannot be read"
+    }
+    if {$style ni {meas wave}} {
+        return -code error "deck style must be meas or wave, not '$style'"
+    }
+    set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set models [file join $pdk sky130A libs.tech combined]
+
+    set lines [list "* channel gate skew, $corner, [file tail $netlist]"]
+    lappend lines ".lib [file join $models sky130.lib.spice] $process"
+    foreach extra $extras {
+        lappend lines ".include [file join $models continuous $extra]"
+    }
+    lappend lines ".include [file normalize $netlist]"
+    lappend lines ".temp $temp"
+    lappend lines ""
+    lappend lines "vdd    vdd  0  $supply"
+    lappend lines "vss    vss  0  0"
+    lappend lines [format "vsel   sel  0  pwl(0 0 %g 0 %g %g %g %g %g 0)" \
+        $rise_at [expr {$rise_at + $edge}] $supply $fall_at $supply [expr {$fall_at + $edge}]]
+    lappend lines "vin    in   0  $input"
+    lappend lines "cout   out  0  1p"
+    lappend lines "xchannel in out sel vdd vss mux_channel"
+    lappend lines ".tran $sample $stop 0 5p"
+    lappend lines ""
+    lappend lines ".control"
+    lappend lines "set num_threads=1"
+    lappend lines "run"
+    set middle [Level 0.5]
+    if {$style eq "wave"} {
+        set vectors [list v(sel)]
+        foreach {group phase} $groups {
+            lappend vectors v(xchannel.[lindex [dict get $gates $group] 0])
+        }
+        lappend lines "linearize [join $vectors]"
+        lappend lines "set wr_singlescale"
+        lappend lines "set wr_vecnames"
+        lappend lines "wrdata wave.txt [join $vectors]"
+    } else {
+        foreach {name sel en en_b} $edges {
+            lappend lines "meas tran sel_$name when v(sel)=$middle $sel=1"
+            set direction [dict create en $en en_b $en_b]
+            foreach {group phase} $groups {
+                set index 0
+                foreach gate [dict get $gates $group] {
+                    lappend lines "meas tran [Measure $group $index $name] when v(xchannel.$gate)=$middle [dict get $direction $phase]=1"
+                    incr index
+                }
+            }
+        }
+    }
+    lappend lines ".endc"
+    lappend lines ".end"
+
+    file mkdir $folder
+    set path [file join $folder channel_$style.sp]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+    return $path
+}
+
+proc ::ossamux::skew::channel_names {gates} {
+    variable edges
+    variable groups
+    set names {}
+    foreach {name sel en en_b} $edges {
+        lappend names sel_$name
+        foreach {group phase} $groups {
+            for {set index 0} {$index < [llength [dict get $gates $group]]} {incr index} {
+                lappend names [Measure $group $index $name]
+            }
+        }
+    }
+    return $names
+}
+
+# For each edge: each group's least, greatest and mean delay in ps, and the
+# skews of main nfet against main pfet and of each main device against its
+# dummy, from the group means. Positive means the first named comes later.
+proc ::ossamux::skew::channel_figures {values gates} {
+    variable edges
+    variable groups
+    set result [dict create]
+    foreach {name sel en en_b} $edges {
+        set start [dict get $values sel_$name]
+        foreach {group phase} $groups {
+            set delays {}
+            for {set index 0} {$index < [llength [dict get $gates $group]]} {incr index} {
+                lappend delays [expr {([dict get $values [Measure $group $index $name]] - $start) * 1e12}]
+            }
+            dict set result $name $group [spread $delays]
+        }
+        set mean [dict create]
+        foreach {group phase} $groups {
+            dict set mean $group [lindex [dict get $result $name $group] 2]
+        }
+        dict set result $name nfet_pfet_ps [expr {[dict get $mean main_n] - [dict get $mean main_p]}]
+        dict set result $name nfet_dummy_ps [expr {[dict get $mean main_n] - [dict get $mean dummy_n]}]
+        dict set result $name pfet_dummy_ps [expr {[dict get $mean main_p] - [dict get $mean dummy_p]}]
+    }
+    return $result
+}
+
+# Delay of the first gate of each group, from a channel waveform
+proc ::ossamux::skew::channel_from_waveform {path gates} {
+    variable edges
+    variable groups
+    set columns [waveform $path]
+    set times [dict get $columns time]
+    set middle [Level 0.5]
+    set result [dict create]
+    foreach {name sel en en_b} $edges {
+        if {![dict exists $columns v(sel)]} {
+            return -code error "waveform $path has no column v(sel)"
+        }
+        set start [crossing $times [dict get $columns v(sel)] $middle $sel]
+        set direction [dict create en $en en_b $en_b]
+        foreach {group phase} $groups {
+            set column v(xchannel.[lindex [dict get $gates $group] 0])
+            if {![dict exists $columns $column]} {
+                return -code error "waveform $path has no column $column"
+            }
+            set found [crossing $times [dict get $columns $column] $middle [dict get $direction $phase] $start]
+            dict set result $name $group [expr {($found - $start) * 1e12}]
+        }
+    }
+    return $result
+}
