@@ -5,7 +5,7 @@ Ossamux Design Review
 1 Scope
 =======
 
-The plan of the input path was broken down by reviewers who had no part in it and who worked concrete cases against the requirements alone. A second review of the plan added two cases, which were each run again here on the kit's models before they were entered. Each fault is listed with its fix and with the test or run that covers it. A cover marked *to come* is not built yet and stands in ``signoff/pending``.
+The plan of the input path was checked before any design work by reviewers who had no part in it and who worked concrete cases against the requirements alone. A second review of the plan added two cases. The bandwidth case was run again on the kit's models before it was entered, and the clamp case was worked by reading, because the kit's diode models hold no breakdown. Each fault is listed with its fix and with the test or run that covers it. A cover marked *to come* is not built yet and stands in ``signoff/pending``.
 
 2 Findings
 ==========
@@ -30,7 +30,7 @@ The findings of the first review are listed in the following table, most serious
      - The kit has no section for ss or ff transistors with high or low passives, so one ``.lib`` line per corner cannot build ss_hot, ss_cold or ff_hot. The tool's own ss sweep saw res_high_po 12 % and the MIM 10 % low.
      - high
      - The loader writes the transistor section and then includes the kit's resistor and capacitor parameter files of the corner.
-     - The loader-against-signoff test at every corner (to come). The phase-skew run includes the same files by hand (existing).
+     - The loader-against-signoff test at every corner (to come). The phase-skew bench includes the same files in its own decks (existing).
    * - 3
      - An nfet of 24 um² at L 0.18 gave a 40-sample sigma of 1.61 %, over the 1.5 % limit, and a 40-sample sigma has an 11 % standard error.
      - high
@@ -65,7 +65,7 @@ The findings of the first review are listed in the following table, most serious
 3 Cases of the second review
 ============================
 
-The second review gave the cases in the following table. Each was run once on the schematic before it was entered.
+The second review gave the cases in the following table. Case 9 was run on the schematic (Bandwidth over the Input Range, section 2). Case 10 cannot be shown in simulation with the kit's models and was worked by reading.
 
 .. list-table::
    :header-rows: 1
@@ -77,7 +77,7 @@ The second review gave the cases in the following table. Each was run once on th
      - Fix
      - Covered by
    * - 9
-     - The bandwidth row is measured only at 0.9 V, yet near 1.0 V both switch devices are weak. Eight schematic channels (Wn 160/0.25, Wp 250/0.25, half-size dummies) on the MIM with 70 Ohm in series gave 154 MHz at 0.9 V but 38.6 MHz at 1.0 V at ss and 27 C, and 89 MHz at 1.0 V at ss and 85 C (bandwidth range report).
+     - The bandwidth row is measured only at 0.9 V, yet near 1.0 V both switch devices are weak. Eight schematic channels (Wn 160/0.25, Wp 250/0.25, half-size dummies) on the MIM with 70 Ohm in series gave 154 MHz at 0.9 V but 38.6 MHz at 1.0 V at ss and 27 C, and 89 MHz at 1.0 V at ss and 85 C.
      - high
      - None yet. The bandwidth bench must take the least figure over inputs from 0 to 1.8 V at ss_hot and ss_cold, and the switch and the load on out must be sized against that figure before mux8 is laid out.
      - bandwidth bench and the sizing sweep (to come, listed as plan:case:bandwidth_range).
@@ -86,3 +86,68 @@ The second review gave the cases in the following table. Each was run once on th
      - high
      - None yet. The pad cell must either hold a rail clamp for 1.3 A or state the clamp that the chip must provide, with its largest voltage and bus resistance, in the pad cell study.
      - pad cell study (to come, listed as plan:case:esd_rail_clamp).
+
+4 Review of the case changes
+============================
+
+The changes that answer cases 9 and 10 went to one more reviewer, who had only the requirements and the change, and who ran the switch again on the kit's models. Its clamp findings were worked out on paper, because the models hold no breakdown. Its findings are listed in the following table. None of them changes what is built so far, because the bandwidth bench, the sizing sweep and the pad cell are still to come, and each fix is carried by the rows named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - With half-size dummies, out carries about 5 pF, and the least bandwidth over the input range at ss and 27 C stays near 35 to 42 MHz for any switch width, because the off-channel load grows with the switch. At ss and 85 C it is 95 MHz, or 82 MHz with junction capacitance. Without dummies a switch of two to three times the width reaches 104 MHz, or 85 MHz with junction capacitance.
+     - high
+     - None yet. The switch topology must change before mux8 is laid out (for example a bootstrapped nfet gate, which reached 287 MHz at ss with an ideal bootstrap whose pedestal and leakage are not yet known), through a design review of its own. Otherwise the row stays unmet with its best figure and three recorded attempts.
+     - sizing sweep and bandwidth bench (to come, plan:case:bandwidth_range).
+   * - 12
+     - The Ron budget was worked against 1 pF, while out carries 4.9 to 5.7 pF, so Ron can pass its row while the bandwidth fails.
+     - high
+     - The bandwidth budget takes the capacitor, seven off channels with their dummies at each input level and the selected channel.
+     - sizing sweep (to come).
+   * - 13
+     - The least bandwidth lies in a notch at 1.01 to 1.03 V. A 0.1 V step reads 8 % high, and at ss and 85 C it reads 96.6 MHz against a true 95.2 MHz.
+     - medium
+     - The bench steps the input by 10 mV or less near the Ron peak, reports the level of the least figure, and a test shifts the grid.
+     - bandwidth bench (to come).
+   * - 14
+     - At ss and -40 C the Ron peaks at 6.6 kOhm and the bandwidth falls to 5.6 MHz.
+     - medium
+     - None. The specification's corners run at 27 C and 85 C only, so -40 C is outside its range. The crossings report of the architecture names the temperature range it covers.
+     - crossings report (to come).
+   * - 15
+     - The schematic netlists carry no diffusion areas and perimeters, so schematic runs leave out the junction capacitance and read optimistic (40.8 against 35.2 MHz at ss and 27 C).
+     - medium
+     - Schematic figures are marked as optimistic, and every row is judged on the extracted netlists. The sizing sweep must add the diffusion geometry of each finger.
+     - sizing sweep (to come). Sign-off benches run on the extracted netlists (existing).
+   * - 16
+     - A failed AC measurement at low input levels, where the bandwidth passes 400 MHz, would leave no crossing. The 70 Ohm resistor reads 80 Ohm at high resistance.
+     - low
+     - The AC sweep runs to 10 GHz and a missing crossing fails the run. The series resistor is a res_high_po in the bench.
+     - bandwidth bench (to come).
+   * - 17
+     - A 21.6 um square MIM gives 0.946 pF at nominal, not 1 pF.
+     - low
+     - The top cell sizes the MIM for 1 pF at nominal, about 22.2 um square.
+     - ossamux cell (to come).
+   * - 18
+     - The clamp case named only a positive pulse against vss. A negative pulse against vdd and a pulse from one input to another also return through a rail clamp, and the input-to-input pulse lands across two switches in series.
+     - high
+     - The pad cell study lists the positive and negative pulse against each rail and the input-to-input pulse, with the largest clamp voltage and bus resistance for each.
+     - pad cell study (to come, plan:case:esd_rail_clamp).
+   * - 19
+     - The largest clamp voltage was not tied to what it protects. With vdd floating, a switch gate held at vss sees the clamp voltage, the bus drop (1.3 V for each Ohm) and a diode drop across its 4.1 nm oxide.
+     - medium
+     - The largest clamp voltage is derived from the limits of the 1.8 V mux devices, with a margin, and the limit is stated.
+     - pad cell study (to come).
+   * - 20
+     - The case said nothing of the series resistor. Ahead of the diodes it would drop 91 V at 1.3 A. Behind them it carries the secondary current into the switch junctions.
+     - medium
+     - The primary diodes sit at the pad, and the resistor width is sized for the secondary current, with the switch junctions named as the secondary protection.
+     - pad cell study (to come).
