@@ -9,6 +9,18 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root lib]
 package require ossamux::sizes
 
+# Tests point the scripts at another sizes file and build folder
+namespace eval ::layout {
+    variable sizes_file [file join $::root cells sizes.txt]
+    variable build [file join $::root build]
+    if {[info exists ::env(OSSAMUX_SIZES)]} {
+        set sizes_file [file normalize $::env(OSSAMUX_SIZES)]
+    }
+    if {[info exists ::env(OSSAMUX_BUILD)]} {
+        set build [file normalize $::env(OSSAMUX_BUILD)]
+    }
+}
+
 # ----------------------------------------------------------------------------
 # Rule values (um)
 # ----------------------------------------------------------------------------
@@ -52,12 +64,12 @@ namespace eval ::layout {
 # ----------------------------------------------------------------------------
 
 proc ::layout::begin {cell} {
-    global root
+    variable build
     drc off
     snap internal
 
     # A stale .mag would be loaded with its old instances, so start empty
-    file delete [file join $root build mag $cell.mag]
+    file delete [file join $build mag $cell.mag]
     load $cell -silent
     select top cell
     erase
@@ -66,16 +78,16 @@ proc ::layout::begin {cell} {
 
 # Writes the .mag into build/mag and the GDS into build/gds
 proc ::layout::finish {cell} {
-    global root
-    file mkdir [file join $root build mag] [file join $root build gds]
+    variable build
+    file mkdir [file join $build mag] [file join $build gds]
     select top cell
 
     # save writes into the working folder, whatever path it is given
     set here [pwd]
-    cd [file join $root build mag]
+    cd [file join $build mag]
     save $cell
     cd $here
-    gds write [file join $root build gds $cell.gds]
+    gds write [file join $build gds $cell.gds]
 }
 
 # Runs a layout script body and leaves Magic, with exit status 1 on any error

@@ -5,7 +5,7 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 namespace eval ::gate_driver {
-    variable sizes [ossamux::sizes::load [file join $::root cells sizes.txt]]
+    variable sizes [ossamux::sizes::load $::layout::sizes_file]
 
     # Fixed geometry (um)
     variable margin     0.30
@@ -393,7 +393,7 @@ proc ::gate_driver::Mirror {} {
 # ----------------------------------------------------------------------------
 
 proc ::gate_driver::WritePins {boxes} {
-    set path [file join $::root build mag gate_driver.pins]
+    set path [file join $::layout::build mag gate_driver.pins]
     set handle [open $path w]
     dict for {name box} $boxes {
         lassign $box layer x1 y1 x2 y2

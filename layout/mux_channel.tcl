@@ -7,7 +7,7 @@ source [file join [file dirname [info script]] tg_switch.tcl]
 
 ::layout::run {
 
-set sizes [ossamux::sizes::load [file join $root cells sizes.txt]]
+set sizes [ossamux::sizes::load $::layout::sizes_file]
 
 # ----------------------------------------------------------------------------
 # Leaf cells
@@ -21,7 +21,7 @@ set plan [::tg::draw $sizes]
 
 # gate_driver is built by its own script beforehand
 set pins [dict create]
-set handle [open [file join $root build mag gate_driver.pins] r]
+set handle [open [file join $::layout::build mag gate_driver.pins] r]
 foreach line [split [read $handle] \n] {
     if {[llength $line] == 6} {
         dict set pins [lindex $line 0] [lrange $line 2 5]
@@ -39,7 +39,7 @@ foreach name {sel en en_b vdd vss} {
 # ----------------------------------------------------------------------------
 
 ::layout::begin mux_channel
-addpath [file join $root build mag]
+addpath [file join $::layout::build mag]
 box 0 0 0 0
 getcell tg_switch child 0 0 parent 0 0
 

@@ -7,7 +7,7 @@ source [file join [file dirname [info script]] common.tcl]
 namespace eval ::tg {
     # clearance from a row's diffusion to the inner edge of its ring
     variable ring_gap 0.7
-    # bus heights inside a row, from its diffusion bottom
+    # height of the in and out buses on metal2 over a row
     variable bus_height 1.1
 }
 
@@ -51,10 +51,8 @@ proc ::tg::pitch {sizes} {
     return [expr {$rule(contact) + 2 * $rule(contact_to_gate) + [dict get $sizes switch_l]}]
 }
 
-# Row outline: diffusion box relative to the row origin, and the full box
-# that the ring must clear
+# Diffusion box of a row, relative to the row origin
 proc ::tg::row_box {sizes type} {
-    variable ring_gap
     set count [llength [fingers $sizes $type]]
     set width [expr {$count * [pitch $sizes] + 0.17 + 2 * 0.06}]
     set height [ossamux::sizes::finger $sizes ${type}fet_w ${type}fet_fingers]
@@ -232,22 +230,35 @@ proc ::tg::draw {sizes} {
 
     # phase verticals: en on the nfet main and pfet dummy, en_b on the
     # nfet dummy and pfet main
+    # A row without dummies has no dummy strap, and its phase then
+    # reaches the main strap alone.
     foreach {net nbar pbar} {en main dummy en_b dummy main} {
-        lassign [dict get $nstraps $nbar] a1 ny1 a2 ny2
-        lassign [dict get $pstraps $pbar] b1 py1 b2 py2
-        set lo [expr {max($a1, $b1) + 0.3}]
-        set hi [expr {min($a2, $b2) - 0.3}]
+        set spans {}
+        foreach straps [list $nstraps $pstraps] bar [list $nbar $pbar] {
+            if {[dict exists $straps $bar]} {
+                lappend spans [dict get $straps $bar]
+            }
+        }
+        set lo -1e9
+        set hi 1e9
+        set bottom 1e9
+        foreach span $spans {
+            lassign $span x1 y1 x2 y2
+            set lo [expr {max($lo, $x1 + 0.3)}]
+            set hi [expr {min($hi, $x2 - 0.3)}]
+            set bottom [expr {min($bottom, ($y1 + $y2) / 2.0)}]
+        }
         if {$hi < $lo} {
             return -code error "no common span for $net between the $nbar and $pbar straps"
         }
         set cx [expr {round(100 * ($lo + $hi) / 2.0) / 100.0}]
-        set ncy [expr {($ny1 + $ny2) / 2.0}]
-        set pcy [expr {($py1 + $py2) / 2.0}]
-        ::layout::via_stack $cx $ncy m3
-        ::layout::via_stack $cx $pcy m3
-        ::layout::rect metal3 [expr {$cx - $wire / 2}] [expr {$ncy - 0.3}] \
+        foreach span $spans {
+            lassign $span - y1 - y2
+            ::layout::via_stack $cx [expr {($y1 + $y2) / 2.0}] m3
+        }
+        ::layout::rect metal3 [expr {$cx - $wire / 2}] [expr {$bottom - 0.3}] \
                               [expr {$cx + $wire / 2}] $top
-        dict set plan $net [list [expr {$cx - $wire / 2}] [expr {$ncy - 0.3}] \
+        dict set plan $net [list [expr {$cx - $wire / 2}] [expr {$bottom - 0.3}] \
                                  [expr {$cx + $wire / 2}] $top]
     }
     return $plan

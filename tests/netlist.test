@@ -126,4 +126,70 @@ test netlist-layout-garbled {the layout script fails on garbled sizes} -body {
     list $status [string match "*'nfet_w' is not a number*" $output]
 } -result {1 1}
 
+# Device count of each model, width and length, summing m
+proc tally {path cells} {
+    set counts [dict create]
+    foreach cell $cells {
+        dict for {name row} [devices $path $cell] {
+            lassign $row w l m
+            set model [expr {[string index $name 0] eq "n" ? "nfet" : "pfet"}]
+            dict incr counts [format "%s %.3f %.3f" $model $w $l] $m
+        }
+    }
+    return $counts
+}
+
+proc build_case {sizes folder} {
+    global magic root
+    set ::env(OSSAMUX_SIZES) $sizes
+    set ::env(OSSAMUX_BUILD) $folder
+    file delete -force $folder
+    set status [catch {
+        exec {*}$magic [file join $root layout gate_driver.tcl] </dev/null 2>@1
+        exec {*}$magic [file join $root layout mux_channel.tcl] </dev/null 2>@1
+    } output]
+    unset ::env(OSSAMUX_BUILD)
+    return [list $status $output]
+}
+
+test netlist-layout-devices {both layout scripts draw the devices that the netlist holds} -body {
+    set sizes [file join $cases sizes_driver.txt]
+    set folder [file join $scratch layout]
+    lassign [build_case $sizes $folder] status output
+    if {$status} {
+        error "layout build failed: [string range $output end-600 end]"
+    }
+    ossamux::netlist::write $sizes $folder
+    set wanted [tally [file join $folder mux_channel.spice] tg_switch]
+    dict for {key count} [tally [file join $folder gate_driver.spice] gate_driver] {
+        dict incr wanted $key $count
+    }
+
+    set ::env(OSSAMUX_BUILD) $folder
+    set ::env(OSSAMUX_CELLS) mux_channel
+    set text [exec {*}$magic [file join $cases extract_probe.tcl] </dev/null 2>@1]
+    unset ::env(OSSAMUX_BUILD)
+    set drawn [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^DEVICE \S+ sky130_fd_pr__(\w+)_01v8 (\S+) (\S+)} $line -> model w l]} {
+            dict incr drawn "$model $w $l"
+        }
+    }
+    set differ {}
+    foreach key [lsort -unique [concat [dict keys $wanted] [dict keys $drawn]]] {
+        set a [expr {[dict exists $wanted $key] ? [dict get $wanted $key] : 0}]
+        set b [expr {[dict exists $drawn $key] ? [dict get $drawn $key] : 0}]
+        if {$a != $b} {
+            lappend differ "$key: netlist $a, layout $b"
+        }
+    }
+    list [expr {[dict size $drawn] > 0}] $differ
+} -result {1 {}}
+
+test netlist-driver-garbled {the driver layout script fails on garbled sizes} -body {
+    lassign [build_case [file join $cases sizes_garbled.txt] [file join $scratch garbled]] status output
+    list $status [string match "*'nfet_w' is not a number*" $output] \
+        [file exists [file join $scratch garbled gds gate_driver.gds]]
+} -result {1 1 0}
+
 cleanupTests

@@ -310,4 +310,13 @@ test skew-channel-deck {the channel deck measures every gate on its own phase} -
          [regexp {num_threads=1} $text]
 } -result {10 1 1 1}
 
+test skew-deck-no-pdk {an unset PDK_ROOT fails} -body {
+    set saved $::env(PDK_ROOT)
+    unset ::env(PDK_ROOT)
+    set status [catch {ossamux::skew::channel_deck tt $channel \
+        [ossamux::skew::gate_groups $channel mux_channel] [file join $scratch nopdk]} message]
+    set ::env(PDK_ROOT) $saved
+    list $status $message
+} -result {1 {PDK_ROOT is not set}}
+
 cleanupTests

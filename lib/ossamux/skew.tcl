@@ -52,8 +52,9 @@ proc ::ossamux::skew::Level {share} {
     return [format %.4g [expr {$share * $supply}]]
 }
 
-# Deck styles: meas prints edge times, wave writes wave.txt
-proc ::ossamux::skew::deck {corner driver load folder style} {
+# Title, models, netlists, stimulus and the start of the control block,
+# shared by the driver and channel decks
+proc ::ossamux::skew::Opening {title corner netlists devices} {
     variable supply
     variable edge
     variable rise_at
@@ -63,24 +64,24 @@ proc ::ossamux::skew::deck {corner driver load folder style} {
     variable sample
 
     lassign [Corner $corner] process temp extras
-    foreach path [list $driver $load] {
+    foreach path $netlists {
         if {![file readable $path]} {
             return -code error "netlist $path cannot be read"
         }
     }
-    if {$style ni {meas wave}} {
-        return -code error "deck style must be meas or wave, not '$style'"
+    if {![info exists ::env(PDK_ROOT)]} {
+        return -code error "PDK_ROOT is not set"
     }
-    set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    set models [file join $pdk sky130A libs.tech combined]
+    set models [file join $::env(PDK_ROOT) sky130A libs.tech combined]
 
-    set lines [list "* phase skew, $corner, [file tail $driver]"]
+    set lines [list "* $title, $corner"]
     lappend lines ".lib [file join $models sky130.lib.spice] $process"
     foreach extra $extras {
         lappend lines ".include [file join $models continuous $extra]"
     }
-    lappend lines ".include [file normalize $driver]"
-    lappend lines ".include [file normalize $load]"
+    foreach path $netlists {
+        lappend lines ".include [file normalize $path]"
+    }
     lappend lines ".temp $temp"
     lappend lines ""
     lappend lines "vdd    vdd  0  $supply"
@@ -89,13 +90,22 @@ proc ::ossamux::skew::deck {corner driver load folder style} {
         $rise_at [expr {$rise_at + $edge}] $supply $fall_at $supply [expr {$fall_at + $edge}]]
     lappend lines "vin    in   0  $input"
     lappend lines "cout   out  0  1p"
-    lappend lines "xdriver sel en en_b vdd vss gate_driver"
-    lappend lines "xswitch in out en en_b vdd vss tg_switch"
+    lappend lines {*}$devices
     lappend lines ".tran $sample $stop 0 5p"
     lappend lines ""
     lappend lines ".control"
     lappend lines "set num_threads=1"
     lappend lines "run"
+    return $lines
+}
+
+# Deck styles: meas prints edge times, wave writes wave.txt
+proc ::ossamux::skew::deck {corner driver load folder style} {
+    if {$style ni {meas wave}} {
+        return -code error "deck style must be meas or wave, not '$style'"
+    }
+    set lines [Opening "phase skew, [file tail $driver]" $corner [list $driver $load] \
+        {"xdriver sel en en_b vdd vss gate_driver" "xswitch in out en en_b vdd vss tg_switch"}]
     if {$style eq "meas"} {
         variable edges
         foreach {name sel en en_b} $edges {
@@ -463,46 +473,14 @@ proc ::ossamux::skew::Measure {group index edge} {
 # Deck of the extracted channel. Style meas measures the 50 % crossing at
 # every gate, style wave writes sel and the first gate of each group.
 proc ::ossamux::skew::channel_deck {corner netlist gates folder {style meas}} {
-    variable supply
-    variable edge
-    variable rise_at
-    variable fall_at
-    variable stop
-    variable input
-    variable sample
     variable edges
     variable groups
 
-    lassign [Corner $corner] process temp extras
-    if {![file readable $netlist]} {
-        return -code error "netlist $netlist cannot be read"
-    }
     if {$style ni {meas wave}} {
         return -code error "deck style must be meas or wave, not '$style'"
     }
-    set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    set models [file join $pdk sky130A libs.tech combined]
-
-    set lines [list "* channel gate skew, $corner, [file tail $netlist]"]
-    lappend lines ".lib [file join $models sky130.lib.spice] $process"
-    foreach extra $extras {
-        lappend lines ".include [file join $models continuous $extra]"
-    }
-    lappend lines ".include [file normalize $netlist]"
-    lappend lines ".temp $temp"
-    lappend lines ""
-    lappend lines "vdd    vdd  0  $supply"
-    lappend lines "vss    vss  0  0"
-    lappend lines [format "vsel   sel  0  pwl(0 0 %g 0 %g %g %g %g %g 0)" \
-        $rise_at [expr {$rise_at + $edge}] $supply $fall_at $supply [expr {$fall_at + $edge}]]
-    lappend lines "vin    in   0  $input"
-    lappend lines "cout   out  0  1p"
-    lappend lines "xchannel in out sel vdd vss mux_channel"
-    lappend lines ".tran $sample $stop 0 5p"
-    lappend lines ""
-    lappend lines ".control"
-    lappend lines "set num_threads=1"
-    lappend lines "run"
+    set lines [Opening "channel gate skew, [file tail $netlist]" $corner [list $netlist] \
+        {"xchannel in out sel vdd vss mux_channel"}]
     set middle [Level 0.5]
     if {$style eq "wave"} {
         set vectors [list v(sel)]
