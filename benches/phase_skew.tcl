@@ -68,18 +68,6 @@ if {[catch {set gates [ossamux::skew::gate_groups $channel mux_channel]} message
     }
 }
 
-# The channel measures are checked the same way, on the first gate of
-# each group
-set channel_checked {}
-if {[dict exists $channel_results $check] && [catch {
-    set deck [ossamux::skew::channel_deck $check $channel $gates [file join $out ${check}_channel_wave] wave]
-    ossamux::skew::simulate $deck
-    set channel_checked [ossamux::skew::channel_from_waveform \
-        [file join $out ${check}_channel_wave wave.txt] $gates]
-} message]} {
-    lappend failures "$check channel waveform check: $message"
-}
-
 # Check the measure on the same netlist, in its own run with crossings found
 # in Tcl: the schematic lacks junction areas and wiring, and its skew differs
 # by about as much as a halved skew would.
@@ -90,6 +78,18 @@ if {[dict exists $results $check] && [catch {
     set checked [ossamux::skew::from_waveform [file join $out ${check}_wave wave.txt]]
 } message]} {
     lappend failures "$check waveform check: $message"
+}
+
+# The channel measures are checked the same way, on the first gate of
+# each group
+set channel_checked {}
+if {[dict exists $channel_results $check] && [catch {
+    set deck [ossamux::skew::channel_deck $check $channel $gates [file join $out ${check}_channel_wave] wave]
+    ossamux::skew::simulate $deck
+    set channel_checked [ossamux::skew::channel_from_waveform \
+        [file join $out ${check}_channel_wave wave.txt] $gates]
+} message]} {
+    lappend failures "$check channel waveform check: $message"
 }
 
 # ----------------------------------------------------------------------------

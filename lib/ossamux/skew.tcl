@@ -99,6 +99,16 @@ proc ::ossamux::skew::Opening {title corner netlists devices} {
     return $lines
 }
 
+# Ends the control block and writes the deck
+proc ::ossamux::skew::Close {lines path} {
+    lappend lines ".endc" ".end"
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+    return $path
+}
+
 # Deck styles: meas prints edge times, wave writes wave.txt
 proc ::ossamux::skew::deck {corner driver load folder style} {
     if {$style ni {meas wave}} {
@@ -123,15 +133,7 @@ proc ::ossamux::skew::deck {corner driver load folder style} {
         lappend lines "set wr_vecnames"
         lappend lines "wrdata wave.txt v(sel) v(en) v(en_b)"
     }
-    lappend lines ".endc"
-    lappend lines ".end"
-
-    file mkdir $folder
-    set path [file join $folder $style.sp]
-    set handle [open $path w]
-    puts $handle [join $lines \n]
-    close $handle
-    return $path
+    return [Close $lines [file join $folder $style.sp]]
 }
 
 # ----------------------------------------------------------------------------
@@ -504,15 +506,7 @@ proc ::ossamux::skew::channel_deck {corner netlist gates folder {style meas}} {
             }
         }
     }
-    lappend lines ".endc"
-    lappend lines ".end"
-
-    file mkdir $folder
-    set path [file join $folder channel_$style.sp]
-    set handle [open $path w]
-    puts $handle [join $lines \n]
-    close $handle
-    return $path
+    return [Close $lines [file join $folder channel_$style.sp]]
 }
 
 proc ::ossamux::skew::channel_names {gates} {
