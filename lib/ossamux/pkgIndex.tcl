@@ -2,6 +2,12 @@
 # pkgIndex.tcl    Package index of the ossamux tool
 # ----------------------------------------------------------------------------
 
-package ifneeded ossamux::sizes   0.1 [list source [file join $dir sizes.tcl]]
-package ifneeded ossamux::netlist 0.1 [list source [file join $dir netlist.tcl]]
-package ifneeded ossamux::skew    0.1 [list source [file join $dir skew.tcl]]
+package ifneeded ossamux::sizes        0.1 [list source [file join $dir sizes.tcl]]
+package ifneeded ossamux::netlist      0.1 [list source [file join $dir netlist.tcl]]
+package ifneeded ossamux::skew         0.1 [list source [file join $dir skew.tcl]]
+package ifneeded ossamux::models       0.1 [list source [file join $dir models.tcl]]
+package ifneeded ossamux::deck         0.1 [list source [file join $dir deck.tcl]]
+package ifneeded ossamux::ngspice      0.1 [list source [file join $dir ngspice.tcl]]
+package ifneeded ossamux::montecarlo   0.1 [list source [file join $dir montecarlo.tcl]]
+package ifneeded ossamux::pelgrom      0.1 [list source [file join $dir pelgrom.tcl]]
+package ifneeded ossamux::loadercheck  0.1 [list source [file join $dir loadercheck.tcl]]

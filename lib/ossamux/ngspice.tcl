@@ -1,0 +1,261 @@
+# ----------------------------------------------------------------------------
+# ngspice.tcl    Batch ngspice runs on every core
+# ----------------------------------------------------------------------------
+
+namespace eval ::ossamux::ngspice {
+    namespace export workers run parse figures
+
+    variable program ngspice
+
+    # the kit's own start-up settings, written into each run folder
+    variable init {
+        set ngbehavior=hsa
+        set ng_nomodcheck
+    }
+
+    # Lines that void a run. ngspice exits 0 after most of them.
+    variable faults {
+        {^\s*error\M}
+        {\merror:}
+        {\mfatal\M}
+        {^\s*\.?meas.*\mfailed}
+        {\maborted\M}
+        {timestep too small}
+        {could not find a valid modelname}
+        {unknown subckt}
+        {no such vector}
+    }
+
+    # figure lines may carry the from=, to=, at=, targ= and trig= fields of meas
+    variable trailer {^(\s+[a-z]+=\s*\S+)*\s*$}
+
+    variable state
+}
+
+# ----------------------------------------------------------------------------
+# Workers
+# ----------------------------------------------------------------------------
+
+# One worker for each core unless OSSAMUX_WORKERS says otherwise
+proc ::ossamux::ngspice::workers {} {
+    if {[info exists ::env(OSSAMUX_WORKERS)] && $::env(OSSAMUX_WORKERS) ne ""} {
+        set count $::env(OSSAMUX_WORKERS)
+        if {![string is integer -strict $count] || $count < 1} {
+            return -code error "OSSAMUX_WORKERS must be a whole number above 0, not '$count'"
+        }
+        return $count
+    }
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        return -code error "the core count cannot be read from nproc"
+    }
+    return $count
+}
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+# Runs each job (name and deck text) in batch. Worker k works in its own
+# folder FOLDER/worker_k and takes the next job when its last one ends.
+# Returns each job's figures, or fails naming every job that went wrong.
+proc ::ossamux::ngspice::run {folder jobs args} {
+    variable program
+    variable init
+    variable state
+
+    set options [dict create -workers 0]
+    foreach {key value} $args {
+        if {![dict exists $options $key]} {
+            return -code error "unknown option '$key', known: [join [dict keys $options] {, }]"
+        }
+        dict set options $key $value
+    }
+    if {[llength $jobs] == 0 || [llength $jobs] % 2} {
+        return -code error "jobs must be pairs of a name and a deck"
+    }
+    set names {}
+    foreach {name text} $jobs {
+        if {![regexp {^[A-Za-z0-9_.-]+$} $name] || $name in $names} {
+            return -code error "job name '$name' is not a plain file name or is given twice"
+        }
+        lappend names $name
+    }
+    if {[auto_execok $program] eq ""} {
+        return -code error "$program is not on PATH"
+    }
+    set count [dict get $options -workers]
+    if {$count == 0} {
+        set count [workers]
+    }
+    if {![string is integer -strict $count] || $count < 1} {
+        return -code error "worker count must be a whole number above 0, not '$count'"
+    }
+    set count [expr {min($count, [llength $names])}]
+
+    set id [incr state(id)]
+    set state($id,queue) $jobs
+    set state($id,busy) 0
+    set state($id,done) [dict create]
+    for {set k 0} {$k < $count} {incr k} {
+        set place [file join $folder worker_$k]
+        file mkdir $place
+        set handle [open [file join $place .spiceinit] w]
+        puts $handle [string trim [regsub -all -line {^\s+} $init {}]]
+        close $handle
+        Next $id $place
+    }
+    while {$state($id,busy) > 0} {
+        vwait [namespace current]::state($id,busy)
+    }
+
+    set results [dict create]
+    set failures {}
+    foreach name $names {
+        lassign [dict get $state($id,done) $name] status log
+        if {$status ne ""} {
+            lappend failures "$name: ngspice $status, see $log"
+            continue
+        }
+        set handle [open $log r]
+        set text [read $handle]
+        close $handle
+        if {[catch {parse $text} parsed]} {
+            lappend failures "$name: $parsed (see $log)"
+            continue
+        }
+        dict set parsed log $log
+        dict set results $name $parsed
+    }
+    array unset state $id,*
+    if {[llength $failures] > 0} {
+        return -code error [join $failures \n]
+    }
+    return $results
+}
+
+# Starts the next queued job in a worker's folder
+proc ::ossamux::ngspice::Next {id place} {
+    variable program
+    variable state
+    if {[llength $state($id,queue)] == 0} {
+        return
+    }
+    set state($id,queue) [lassign $state($id,queue) name text]
+    set deck [file join $place $name.sp]
+    set log [file join $place $name.log]
+    set handle [open $deck w]
+    puts -nonewline $handle $text
+    close $handle
+
+    set here [pwd]
+    cd $place
+    set status [catch {open [list | $program -b $name.sp 2>@1] r} channel]
+    cd $here
+    if {$status} {
+        dict set state($id,done) $name [list "did not start ($channel)" $log]
+        Next $id $place
+        return
+    }
+    incr state($id,busy)
+    set state($id,$name) ""
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list [namespace current]::Ended $id $place $name $log $channel]
+}
+
+# Keeps a run's output and, at its end, writes the log and starts the next
+proc ::ossamux::ngspice::Ended {id place name log channel} {
+    variable state
+    append state($id,$name) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    if {[catch {close $channel} message]} {
+        set status "exited with an error ([string trim $message])"
+    } else {
+        set status ""
+    }
+    set handle [open $log w]
+    puts -nonewline $handle $state($id,$name)
+    close $handle
+    unset state($id,$name)
+    dict set state($id,done) $name [list $status $log]
+    Next $id $place
+    incr state($id,busy) -1
+}
+
+# ----------------------------------------------------------------------------
+# Output
+# ----------------------------------------------------------------------------
+
+# Figures of a log: lines "name = number" before the first sample marker,
+# and those of each sample after its "@sample K" marker
+proc ::ossamux::ngspice::parse {text} {
+    variable faults
+    variable trailer
+
+    set plain [dict create]
+    set samples [dict create]
+    set order {}
+    set seed ""
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        foreach pattern $faults {
+            if {[regexp -nocase $pattern $line]} {
+                return -code error "line $number: '[string trim $line]'"
+            }
+        }
+        if {[regexp {^@sample\s+(\S+)\s*$} $line -> seed]} {
+            if {![string is integer -strict $seed]} {
+                return -code error "line $number: sample marker '$seed' is not a whole number"
+            }
+            if {[dict exists $samples $seed]} {
+                return -code error "line $number: sample $seed is given twice"
+            }
+            dict set samples $seed [dict create]
+            lappend order $seed
+            continue
+        }
+        if {![regexp {^\s*(\S+)\s*=\s*(\S*)(.*)$} $line -> name value rest]} {
+            continue
+        }
+        if {![regexp {^[A-Za-z_]\w*$} $name]} {
+            return -code error "line $number: '$name' is no figure name: '[string trim $line]'"
+        }
+        if {![Number $value]} {
+            return -code error "line $number: figure $name is not a finite number: '$value'"
+        }
+        if {![regexp -nocase $trailer $rest]} {
+            return -code error "line $number: figure $name is followed by '[string trim $rest]'"
+        }
+        if {$seed eq ""} {
+            dict lappend plain $name $value
+        } else {
+            dict set samples $seed $name [concat [expr {[dict exists $samples $seed $name] ? [dict get $samples $seed $name] : {}}] [list $value]]
+        }
+    }
+    return [dict create figures $plain samples $samples order $order]
+}
+
+proc ::ossamux::ngspice::Number {value} {
+    if {![string is double -strict $value]} {
+        return 0
+    }
+    return [expr {![regexp -nocase {nan|inf} $value]}]
+}
+
+# Values of the named figures; each must be present
+proc ::ossamux::ngspice::figures {result names} {
+    set found [dict get $result figures]
+    set values [dict create]
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            return -code error "figure $name is missing"
+        }
+        dict set values $name [dict get $found $name]
+    }
+    return $values
+}
+
+package provide ossamux::ngspice 0.1
