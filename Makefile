@@ -12,7 +12,7 @@ CELLS    := tg_switch gate_driver mux_channel
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 GDS      := build/gds/gate_driver.gds build/gds/mux_channel.gds
 
-.PHONY: all netlists gds extract skew test unit signoff clean
+.PHONY: all netlists gds extract skew check-loader mc-speed test unit signoff clean
 
 all: netlists gds skew
 
@@ -49,6 +49,16 @@ extract: netlists gds
 
 skew: extract
 	tclsh bin/ossamux skew
+
+# ----------------------------------------------------------------------------
+# Model loader
+# ----------------------------------------------------------------------------
+
+check-loader:
+	tclsh bin/ossamux check-loader
+
+mc-speed:
+	tclsh benches/mc_speed.tcl
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -1,0 +1,72 @@
+# ----------------------------------------------------------------------------
+# cli.test    The mc and check-loader subcommands of bin/ossamux
+# ----------------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set scratch [file join $root build test cli]
+file delete -force $scratch
+file mkdir $scratch
+
+# one tt_mm section that draws a resistor of 1000 Ohm and sigma 100 Ohm
+set library [file join $root tests cases library_drawn_resistor.spice]
+set bench   [file join $root tests cases drawn_resistor.sp]
+
+# Exit status and output of one bin/ossamux call
+proc ossamux {args} {
+    global root
+    set status [catch {exec tclsh [file join $root bin ossamux] {*}$args 2>@1} output options]
+    if {$status} {
+        set code [lindex [dict get $options -errorcode] end]
+        return [list $code [regsub {\nchild process exited abnormally$} $output {}]]
+    }
+    return [list 0 $output]
+}
+
+test cli-mc {mc prints each figure's count, mean and sigma and names the CSV} -body {
+    lassign [ossamux mc $bench -figures ohms -library $library -samples 12 -workers 2 \
+        -out [file join $scratch mc]] status output
+    set row [lsearch -inline [split $output \n] "ohms *"]
+    list $status [lindex $row 1] [expr {abs([lindex $row 2] - 1000) < 100}] \
+        [string match "*samples in [file join $scratch mc samples.csv]*" $output]
+} -result {0 12 1 1}
+
+test cli-mc-repeat {two mc runs of the same seeds print the same figures} -body {
+    lassign [ossamux mc $bench -figures ohms -library $library -samples 6 -workers 3 \
+        -out [file join $scratch first]] status first
+    lassign [ossamux mc $bench -figures ohms -library $library -samples 6 -workers 1 \
+        -out [file join $scratch second]] status second
+    expr {[lindex [split $first \n] 1] eq [lindex [split $second \n] 1]}
+} -result 1
+
+test cli-mc-no-bench {mc without a bench prints the usage} -body {
+    lindex [ossamux mc -figures ohms] 0
+} -result 2
+
+test cli-mc-missing-bench {mc of a bench that is not there fails, naming it} -body {
+    ossamux mc [file join $scratch absent.sp] -figures ohms -library $library
+} -match glob -result {1 {ossamux: bench */absent.sp cannot be read}}
+
+test cli-mc-unknown-option {mc with an unknown option prints the usage} -body {
+    lindex [ossamux mc $bench -figures ohms -seeds 3] 0
+} -result 2
+
+test cli-mc-kit {mc with a kit that is not on this machine fails, naming it} -body {
+    lassign [ossamux mc $bench -figures ohms -kit nokit -out [file join $scratch nokit]] status output
+    list $status [string match *nokit* $output]
+} -result {1 1}
+
+test cli-mc-missing-figure {mc of a figure that the bench does not print fails} -body {
+    lassign [ossamux mc $bench -figures volts -library $library -samples 2 \
+        -out [file join $scratch volts]] status output
+    list $status [string match "*figure volts is missing in sample 1*" $output]
+} -result {1 1}
+
+test cli-check-loader-garbled {check-loader with options that are not pairs prints the usage} -body {
+    lindex [ossamux check-loader -workers] 0
+} -result 2
+
+cleanupTests
