@@ -75,7 +75,7 @@ set checked {}
 if {[dict exists $results $check] && [catch {
     set deck [ossamux::skew::deck $check $driver $load [file join $out ${check}_wave] wave]
     ossamux::skew::simulate $deck
-    set checked [ossamux::skew::from_waveform [file join $out ${check}_wave wave.txt]]
+    set checked [ossamux::skew::from_waveform [file join $out ${check}_wave worker_0 wave.txt]]
 } message]} {
     lappend failures "$check waveform check: $message"
 }
@@ -87,7 +87,7 @@ if {[dict exists $channel_results $check] && [catch {
     set deck [ossamux::skew::channel_deck $check $channel $gates [file join $out ${check}_channel_wave] wave]
     ossamux::skew::simulate $deck
     set channel_checked [ossamux::skew::channel_from_waveform \
-        [file join $out ${check}_channel_wave wave.txt] $gates]
+        [file join $out ${check}_channel_wave worker_0 wave.txt] $gates]
 } message]} {
     lappend failures "$check channel waveform check: $message"
 }

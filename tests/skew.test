@@ -202,9 +202,9 @@ test skew-waveform-crossings {skews found from a waveform keep their sense} -bod
 # ----------------------------------------------------------------------------
 
 test skew-deck-corner {an unknown corner fails} -body {
-    ossamux::skew::deck ff_hot [file join $root cells gate_driver.spice] \
+    ossamux::skew::deck ss_warm [file join $root cells gate_driver.spice] \
         [file join $root cells tg_switch.spice] $scratch meas
-} -returnCodes error -match glob -result {unknown corner 'ff_hot'*}
+} -returnCodes error -match glob -result {unknown corner 'ss_warm'*}
 
 test skew-deck-missing-netlist {a missing driver netlist fails} -body {
     ossamux::skew::deck tt [file join $scratch no_such_driver.spice] \

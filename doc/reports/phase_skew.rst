@@ -1,6 +1,6 @@
-=====================
+======================
 Gate Driver Phase Skew
-=====================
+======================
 
 1 Design
 ========
@@ -42,8 +42,8 @@ Corner   sel      en (ps)   en_b (ps) Skew (ps) en 10-90 (ps) en_b 10-90 (ps)
 ======== ======== ========= ========= ========= ============= ==============
 tt       rising   268.0     286.7     -18.7     172.9         122.8
 tt       falling  268.1     304.9     -36.7     115.4         175.4
-ss_cold  rising   299.9     320.4     -20.5     186.5         131.4
-ss_cold  falling  299.1     341.5     -42.4     123.9         190.4
+ss_cold  rising   299.5     320.4     -20.9     186.2         131.1
+ss_cold  falling  299.2     341.2     -42.1     123.6         190.3
 ======== ======== ========= ========= ========= ============= ==============
 
 4 Gates of the switch
@@ -56,11 +56,11 @@ Corner   sel      main nfet     nfet dummy    main pfet     pfet dummy    n - p 
 ======== ======== ============= ============= ============= ============= ======= ========= =========
 tt       rising   282/282/287   302/302/307   301/302/302   281/281/286   -19.2   -19.5     20.7
 tt       falling  282/282/287   323/324/329   323/323/323   281/281/286   -40.6   -41.2     41.9
-ss_cold  rising   315/316/320   336/337/342   336/336/337   314/314/319   -20.7   -21.0     22.2
-ss_cold  falling  314/314/319   362/362/368   361/362/362   312/313/317   -47.7   -48.3     49.0
+ss_cold  rising   315/315/320   336/337/342   336/336/337   313/314/318   -21.1   -21.4     22.6
+ss_cold  falling  314/314/319   361/362/367   361/361/362   312/313/318   -47.3   -47.9     48.6
 ======== ======== ============= ============= ============= ============= ======= ========= =========
 
-The worst skew is 49.0 ps, against the budget of 150 ps. At turn-off (sel falling) the main nfet opens 41 ps (tt) and 48 ps (ss_cold) before the main pfet, as the budget asks. Because each dummy shares its phase with the opposite main device, the pfet dummy turns on together with the main nfet, about 42 to 49 ps before the main pfet opens. The pedestal study of the architecture stayed within 1.5 mV for skews of -300 to +300 ps, so this skew is not expected to matter, but the pedestal row at tt is not built yet.
+The worst skew is 48.6 ps, against the budget of 150 ps. At turn-off (sel falling) the main nfet opens 41 ps (tt) and 47 ps (ss_cold) before the main pfet, as the budget asks. Because each dummy shares its phase with the opposite main device, the pfet dummy turns on together with the main nfet, about 42 to 49 ps before the main pfet opens. The pedestal study of the architecture stayed within 1.5 mV for skews of -300 to +300 ps, so this skew is not expected to matter, but the pedestal row at tt is not built yet.
 
 5 Checks of the measurement
 ===========================

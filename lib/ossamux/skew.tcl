@@ -2,15 +2,12 @@
 # skew.tcl    Phase skew of the gate driver in ngspice
 # ----------------------------------------------------------------------------
 
+package require ossamux::models
+package require ossamux::ngspice
+
 namespace eval ::ossamux::skew {
     namespace export deck simulate measures waveform crossing worst verdict \
         figures names from_waveform
-
-    # name      process  temp  extra parameter files
-    variable corners {
-        tt       tt       27    {}
-        ss_cold  ss       27    {parameters_res_high.spice parameters_cap_high.spice}
-    }
 
     # Stimulus (s, V)
     variable supply    1.8
@@ -20,7 +17,6 @@ namespace eval ::ossamux::skew {
     variable stop      11e-9
     variable input     0.9
     variable sample    1e-12
-    variable seconds   600
 
     # name     sel   en    en_b
     variable edges {
@@ -32,20 +28,6 @@ namespace eval ::ossamux::skew {
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
-
-proc ::ossamux::skew::Corner {name} {
-    variable corners
-    foreach {corner process temp extras} $corners {
-        if {$corner eq $name} {
-            return [list $process $temp $extras]
-        }
-    }
-    set known {}
-    foreach {corner process temp extras} $corners {
-        lappend known $corner
-    }
-    return -code error "unknown corner '$name', known: [join $known {, }]"
-}
 
 proc ::ossamux::skew::Level {share} {
     variable supply
@@ -63,22 +45,15 @@ proc ::ossamux::skew::Opening {title corner netlists devices} {
     variable input
     variable sample
 
-    lassign [Corner $corner] process temp extras
+    set temp [dict get [ossamux::models::corner $corner] temp]
     foreach path $netlists {
         if {![file readable $path]} {
             return -code error "netlist $path cannot be read"
         }
     }
-    if {![info exists ::env(PDK_ROOT)]} {
-        return -code error "PDK_ROOT is not set"
-    }
-    set models [file join $::env(PDK_ROOT) sky130A libs.tech combined]
 
     set lines [list "* $title, $corner"]
-    lappend lines ".lib [file join $models sky130.lib.spice] $process"
-    foreach extra $extras {
-        lappend lines ".include [file join $models continuous $extra]"
-    }
+    lappend lines {*}[ossamux::models::lines $corner]
     foreach path $netlists {
         lappend lines ".include [file normalize $path]"
     }
@@ -140,27 +115,20 @@ proc ::ossamux::skew::deck {corner driver load folder style} {
 # Run
 # ----------------------------------------------------------------------------
 
-# Batch run in the deck's folder
+# Batch run in worker_0 under the deck's folder, where wrdata writes too
 proc ::ossamux::skew::simulate {deck} {
-    variable seconds
-    set folder [file dirname $deck]
-    set log [file join $folder [file rootname [file tail $deck]].log]
-    set here [pwd]
-    cd $folder
-    set status [catch {exec timeout $seconds ngspice -b [file tail $deck] > $log 2>@1} message]
-    cd $here
-    set handle [open $log r]
+    if {![file readable $deck]} {
+        return -code error "deck $deck cannot be read"
+    }
+    set handle [open $deck r]
     set text [read $handle]
     close $handle
-    if {$status} {
-        return -code error "ngspice failed on $deck ($message), see $log"
-    }
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error} $line]} {
-            return -code error "ngspice reported '[string trim $line]' on $deck, see $log"
-        }
-    }
-    return $text
+    set name [file rootname [file tail $deck]]
+    set result [ossamux::ngspice::run [file dirname $deck] [list $name $text] -workers 1]
+    set handle [open [dict get $result $name log] r]
+    set log [read $handle]
+    close $handle
+    return $log
 }
 
 # Printed measures by name
