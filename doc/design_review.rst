@@ -30,7 +30,7 @@ The findings of the first review are listed in the following table, most serious
      - The kit has no section for ss or ff transistors with high or low passives, so one ``.lib`` line per corner cannot build ss_hot, ss_cold or ff_hot. The tool's own ss sweep saw res_high_po 12 % and the MIM 10 % low.
      - high
      - The loader writes the transistor section and then includes the kit's resistor and capacitor parameter files of the corner.
-     - The loader-against-signoff test at every corner (to come). The phase-skew bench includes the same files in its own decks (existing).
+     - The loader-against-signoff test (``tests/passives.test``), which runs one res_high_po and one cap_mim_m3_1 through the loader and through ``signoff sim`` at the four locked corners and holds them within 0.1 % (existing). The phase-skew bench writes its decks through the same loader (existing).
    * - 3
      - An nfet of 24 um² at L 0.18 gave a 40-sample sigma of 1.61 %, over the 1.5 % limit, and a 40-sample sigma has an 11 % standard error.
      - high
@@ -55,7 +55,7 @@ The findings of the first review are listed in the following table, most serious
      - check-loader compared the sample spread with a coefficient fitted through the same loader, so under the planted loader fault it read 0 >= 0 or divided by zero.
      - medium
      - The Pelgrom coefficient is read from the kit's models_global.spice. A zero estimate fails, and the check also asserts that two seeds differ and one seed repeats.
-     - check-loader tests and the loader fault (to come).
+     - ``make check-loader``, a counted step of ``make test``, with its tests (``tests/loadercheck.test``, ``tests/pelgrom.test``), and the loader_param fault, under which it fails with "spread collapsed" (existing).
    * - 8
      - One-hot select with deselect before select at the pins still let the new pfet close 100 to 250 ps before the old nfet opened, and it ruled out the all-off state.
      - low
