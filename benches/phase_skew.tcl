@@ -39,8 +39,8 @@ set results [dict create]
 foreach corner $corners {
     if {[catch {
         set deck [ossamux::skew::deck $corner $driver $load [file join $out $corner] meas]
-        set text [ossamux::skew::simulate $deck]
-        set values [ossamux::skew::measures $text [ossamux::skew::names]]
+        set result [ossamux::skew::simulate $deck]
+        set values [ossamux::skew::measures $result [ossamux::skew::names]]
         dict set results $corner [ossamux::skew::figures $values]
     } message]} {
         lappend failures "$corner: $message"
@@ -56,8 +56,8 @@ if {[catch {set gates [ossamux::skew::gate_groups $channel mux_channel]} message
     foreach corner $corners {
         if {[catch {
             set deck [ossamux::skew::channel_deck $corner $channel $gates [file join $out ${corner}_channel] meas]
-            set text [ossamux::skew::simulate $deck]
-            set values [ossamux::skew::measures $text [ossamux::skew::channel_names $gates]]
+            set result [ossamux::skew::simulate $deck]
+            set values [ossamux::skew::measures $result [ossamux::skew::channel_names $gates]]
             dict set channel_results $corner [ossamux::skew::channel_figures $values $gates]
             if {$corner eq $check} {
                 set channel_values $values

@@ -148,16 +148,20 @@ test skew-figures-sign {en after en_b gives a positive skew} -body {
 } -result {30.0 250.0 100.0}
 
 test skew-measures-parse {printed measures are read by name} -body {
-    ossamux::skew::measures "sel_rising          =  1.100000e-09\nother = 3\n" sel_rising
+    ossamux::skew::measures [ossamux::ngspice::parse "sel_rising          =  1.100000e-09\nother = 3\n"] sel_rising
 } -result {sel_rising 1.100000e-09}
 
 test skew-measures-missing {a measure that was not printed fails} -body {
-    ossamux::skew::measures "sel_rising = 1.1e-09\n" {sel_rising en_rising_50}
-} -returnCodes error -result {measure en_rising_50 is missing}
+    ossamux::skew::measures [ossamux::ngspice::parse "sel_rising = 1.1e-09\n"] {sel_rising en_rising_50}
+} -returnCodes error -result {figure en_rising_50 is missing}
 
 test skew-measures-garbled {a measure printed as no number fails} -body {
-    ossamux::skew::measures "en_rising_50 = failed\n" en_rising_50
-} -returnCodes error -match glob -result {measure en_rising_50 is not a number*}
+    ossamux::skew::measures [ossamux::ngspice::parse "en_rising_50 = failed\n"] en_rising_50
+} -returnCodes error -match glob -result {*figure en_rising_50 is not a finite number: 'failed'}
+
+test skew-measures-twice {a measure printed twice fails} -body {
+    ossamux::skew::measures [ossamux::ngspice::parse "sel_rising = 1.1e-09\nsel_rising = 1.2e-09\n"] sel_rising
+} -returnCodes error -result {measure sel_rising is printed 2 times}
 
 test skew-waveform-read {a wrdata file is read by column name} -body {
     set path [write good.txt " time v(sel)\n 0.0 0.0\n 1e-12 0.9\n"]

@@ -232,7 +232,11 @@ proc ::ossamux::ngspice::parse {text} {
         if {$seed eq ""} {
             dict lappend plain $name $value
         } else {
-            dict set samples $seed $name [concat [expr {[dict exists $samples $seed $name] ? [dict get $samples $seed $name] : {}}] [list $value]]
+            set values {}
+            if {[dict exists $samples $seed $name]} {
+                set values [dict get $samples $seed $name]
+            }
+            dict set samples $seed $name [lappend values $value]
         }
     }
     return [dict create figures $plain samples $samples order $order]

@@ -2,7 +2,7 @@
 # skew.tcl    Phase skew of the gate driver in ngspice
 # ----------------------------------------------------------------------------
 
-package require ossamux::models
+package require ossamux::deck
 package require ossamux::ngspice
 
 namespace eval ::ossamux::skew {
@@ -34,9 +34,10 @@ proc ::ossamux::skew::Level {share} {
     return [format %.4g [expr {$share * $supply}]]
 }
 
-# Title, models, netlists, stimulus and the start of the control block,
-# shared by the driver and channel decks
-proc ::ossamux::skew::Opening {title corner netlists devices} {
+# Bench of stimulus and devices with the first control step, shared by
+# the driver and channel decks; the deck writer adds the title's corner,
+# the models, .temp, the netlists and the control block's frame
+proc ::ossamux::skew::Opening {title devices} {
     variable supply
     variable edge
     variable rise_at
@@ -45,41 +46,24 @@ proc ::ossamux::skew::Opening {title corner netlists devices} {
     variable input
     variable sample
 
-    set temp [dict get [ossamux::models::corner $corner] temp]
-    foreach path $netlists {
-        if {![file readable $path]} {
-            return -code error "netlist $path cannot be read"
-        }
-    }
-
-    set lines [list "* $title, $corner"]
-    lappend lines {*}[ossamux::models::lines $corner]
-    foreach path $netlists {
-        lappend lines ".include [file normalize $path]"
-    }
-    lappend lines ".temp $temp"
-    lappend lines ""
-    lappend lines "vdd    vdd  0  $supply"
-    lappend lines "vss    vss  0  0"
-    lappend lines [format "vsel   sel  0  pwl(0 0 %g 0 %g %g %g %g %g 0)" \
+    set body [list "vdd    vdd  0  $supply" "vss    vss  0  0"]
+    lappend body [format "vsel   sel  0  pwl(0 0 %g 0 %g %g %g %g %g 0)" \
         $rise_at [expr {$rise_at + $edge}] $supply $fall_at $supply [expr {$fall_at + $edge}]]
-    lappend lines "vin    in   0  $input"
-    lappend lines "cout   out  0  1p"
-    lappend lines {*}$devices
-    lappend lines ".tran $sample $stop 0 5p"
-    lappend lines ""
-    lappend lines ".control"
-    lappend lines "set num_threads=1"
-    lappend lines "run"
-    return $lines
+    lappend body "vin    in   0  $input"
+    lappend body "cout   out  0  1p"
+    lappend body {*}$devices
+    lappend body ".tran $sample $stop 0 5p"
+    return [dict create title $title body $body control [list run]]
 }
 
-# Ends the control block and writes the deck
-proc ::ossamux::skew::Close {lines path} {
-    lappend lines ".endc" ".end"
+# Adds the control steps, writes the deck through the deck writer and
+# returns its path
+proc ::ossamux::skew::Close {bench steps corner netlists path} {
+    dict lappend bench control {*}$steps
+    set text [ossamux::deck::text $bench -corner $corner -netlists $netlists]
     file mkdir [file dirname $path]
     set handle [open $path w]
-    puts $handle [join $lines \n]
+    puts -nonewline $handle $text
     close $handle
     return $path
 }
@@ -89,8 +73,9 @@ proc ::ossamux::skew::deck {corner driver load folder style} {
     if {$style ni {meas wave}} {
         return -code error "deck style must be meas or wave, not '$style'"
     }
-    set lines [Opening "phase skew, [file tail $driver]" $corner [list $driver $load] \
+    set bench [Opening "phase skew, [file tail $driver]" \
         {"xdriver sel en en_b vdd vss gate_driver" "xswitch in out en en_b vdd vss tg_switch"}]
+    set lines {}
     if {$style eq "meas"} {
         variable edges
         foreach {name sel en en_b} $edges {
@@ -108,14 +93,15 @@ proc ::ossamux::skew::deck {corner driver load folder style} {
         lappend lines "set wr_vecnames"
         lappend lines "wrdata wave.txt v(sel) v(en) v(en_b)"
     }
-    return [Close $lines [file join $folder $style.sp]]
+    return [Close $bench $lines $corner [list $driver $load] [file join $folder $style.sp]]
 }
 
 # ----------------------------------------------------------------------------
 # Run
 # ----------------------------------------------------------------------------
 
-# Batch run in worker_0 under the deck's folder, where wrdata writes too
+# Batch run in worker_0 under the deck's folder, where wrdata writes too.
+# Returns the runner's figures of the log.
 proc ::ossamux::skew::simulate {deck} {
     if {![file readable $deck]} {
         return -code error "deck $deck cannot be read"
@@ -125,30 +111,17 @@ proc ::ossamux::skew::simulate {deck} {
     close $handle
     set name [file rootname [file tail $deck]]
     set result [ossamux::ngspice::run [file dirname $deck] [list $name $text] -workers 1]
-    set handle [open [dict get $result $name log] r]
-    set log [read $handle]
-    close $handle
-    return $log
+    return [dict get $result $name]
 }
 
-# Printed measures by name
-proc ::ossamux::skew::measures {text names} {
-    set found [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^\s*(\w+)\s*=\s*(\S+)} $line -> name value]} {
-            dict set found $name $value
-        }
-    }
+# Measures by name from the runner's figures, each printed once
+proc ::ossamux::skew::measures {result names} {
     set values [dict create]
-    foreach name $names {
-        if {![dict exists $found $name]} {
-            return -code error "measure $name is missing"
+    dict for {name found} [ossamux::ngspice::figures $result $names] {
+        if {[llength $found] != 1} {
+            return -code error "measure $name is printed [llength $found] times"
         }
-        set value [dict get $found $name]
-        if {![string is double -strict $value]} {
-            return -code error "measure $name is not a number: '$value'"
-        }
-        dict set values $name $value
+        dict set values $name [lindex $found 0]
     }
     return $values
 }
@@ -449,8 +422,9 @@ proc ::ossamux::skew::channel_deck {corner netlist gates folder {style meas}} {
     if {$style ni {meas wave}} {
         return -code error "deck style must be meas or wave, not '$style'"
     }
-    set lines [Opening "channel gate skew, [file tail $netlist]" $corner [list $netlist] \
+    set bench [Opening "channel gate skew, [file tail $netlist]" \
         {"xchannel in out sel vdd vss mux_channel"}]
+    set lines {}
     set middle [Level 0.5]
     if {$style eq "wave"} {
         set vectors [list v(sel)]
@@ -474,7 +448,7 @@ proc ::ossamux::skew::channel_deck {corner netlist gates folder {style meas}} {
             }
         }
     }
-    return [Close $lines [file join $folder channel_$style.sp]]
+    return [Close $bench $lines $corner [list $netlist] [file join $folder channel_$style.sp]]
 }
 
 proc ::ossamux::skew::channel_names {gates} {
