@@ -12,7 +12,8 @@ CELLS    := tg_switch gate_driver mux_channel
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 GDS      := build/gds/gate_driver.gds build/gds/mux_channel.gds
 
-.PHONY: all netlists gds extract skew check-loader mc-speed test unit signoff clean
+.PHONY: all netlists gds extract skew check-loader mc-speed fit size check-equations \
+	rebuilt-sizing test unit signoff clean
 
 all: netlists gds skew
 
@@ -59,6 +60,27 @@ check-loader:
 
 mc-speed:
 	tclsh benches/mc_speed.tcl
+
+# ----------------------------------------------------------------------------
+# Hand equations and sizing
+# ----------------------------------------------------------------------------
+
+# fit and size rewrite committed files: the fitted table, the switch rows of
+# the sizes file and the sizing report
+fit:
+	tclsh bin/ossamux fit lib/ossamux/fit_table.txt
+
+size:
+	tclsh bin/ossamux size
+
+check-equations:
+	tclsh bin/ossamux check-equations
+
+# the same runs into build/, for the committed copies to be compared with
+rebuilt-sizing:
+	tclsh bin/ossamux fit build/fit/fit_table.txt -out build/fit/runs
+	tclsh bin/ossamux size -write build/sizing/sizes.txt -report build/sizing/sizing.rst \
+		-out build/sizing/runs
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

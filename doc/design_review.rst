@@ -35,22 +35,22 @@ The findings of the first review are listed in the following table, most serious
      - An nfet of 24 um² at L 0.18 gave a 40-sample sigma of 1.61 %, over the 1.5 % limit, and a 40-sample sigma has an 11 % standard error.
      - high
      - The nfet starts at 160/0.25, and the design target is 1.2 % true sigma, confirmed by 500 samples.
-     - ron_mismatch row and the 500-sample run (to come). The sizes file holds 160/0.25 in 32 fingers (existing).
+     - The sizing sweep, which holds the Pelgrom estimate of the channel difference to 1.2 % at tt and kept nfet 180/0.25 in 36 fingers at 1.16 % (existing, Switch Sizing, section 4). The ron_mismatch row and the 500-sample run (to come).
    * - 4
      - At the drawn finger width the nfet at L 0.18 leaks 11 to 21 pA/um, so the width that mismatch needs leaks 2.6 to 5.9 nA.
      - high
      - Both switch devices use L 0.25, drawn in 5 um fingers.
-     - leakage row at ff_hot and the sizing sweep at the drawn finger width (to come).
+     - The sizing sweep, which runs each candidate's off leakage at ff_hot with 5 um fingers and their diffusion areas, 1.08 nA for the kept switch against its 1.7 nA share (existing, Switch Sizing, section 4). The leakage row at ff_hot (to come).
    * - 5
      - A driver of two inverters in series put one gate delay between the phases. The dummy on the early phase turned on while the main nfet was still closed, leaving about 22 fC (5.9 mV) on out.
      - high
      - gate_driver makes en through a pass gate and two inverters and en_b through three inverters, so both phases leave through the same two output stages.
-     - phase-skew run on the extracted gate_driver and mux_channel at tt and ss_cold, worst 49 ps against 150 ps (existing, Gate Driver Phase Skew, section 4). Pedestal row at tt (to come).
+     - phase-skew run on the extracted gate_driver and mux_channel at tt and ss_cold, worst 38 ps against 150 ps with the switch of the sizing sweep (existing, Gate Driver Phase Skew, section 4). Pedestal row at tt (to come).
    * - 6
      - With a slow and cold pfet of about 250 um and half-size dummies, each off channel loads out with 0.45 to 0.7 pF, so the series resistor and Ron may total only 245 to 320 Ohm.
      - medium
      - The budget was worked again with these loads, and the dummy size is traded against bandwidth in the pedestal study.
-     - bandwidth row at ss_hot and the sizing sweep with the off-channel load (to come).
+     - The sizing sweep, which runs each candidate's off channel from out and holds the load on out to 6.5 pF, 5.07 pF at ss_hot for the kept switch (existing, Switch Sizing, section 4). The bandwidth row at ss_hot (to come).
    * - 7
      - check-loader compared the sample spread with a coefficient fitted through the same loader, so under the planted loader fault it read 0 >= 0 or divided by zero.
      - medium

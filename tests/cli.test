@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# cli.test    The mc and check-loader subcommands of bin/ossamux
+# cli.test    Subcommands of bin/ossamux
 # ----------------------------------------------------------------------------
 
 package require tcltest
@@ -68,5 +68,49 @@ test cli-mc-missing-figure {mc of a figure that the bench does not print fails} 
 test cli-check-loader-garbled {check-loader with options that are not pairs prints the usage} -body {
     lindex [ossamux check-loader -workers] 0
 } -result 2
+
+# ----------------------------------------------------------------------------
+# Fit, size and check-equations
+# ----------------------------------------------------------------------------
+
+test cli-size-missing-table {size with a table that is not there fails, naming it} -body {
+    ossamux size -table [file join $scratch absent.txt] -write [file join $scratch sizes.txt] \
+        -report [file join $scratch sizing.rst] -out [file join $scratch sizing]
+} -match glob -result {1 {ossamux: fitted table */absent.txt cannot be read}}
+
+test cli-size-writes-nothing-on-failure {a failed size run leaves no sizes file} -body {
+    ossamux size -table [file join $scratch absent.txt] -write [file join $scratch sizes.txt] \
+        -report [file join $scratch sizing.rst] -out [file join $scratch sizing]
+    list [file exists [file join $scratch sizes.txt]] [file exists [file join $scratch sizing.rst]]
+} -result {0 0}
+
+test cli-size-garbled-sizes {size with a garbled sizes file fails, naming it} -body {
+    lassign [ossamux size -sizes [file join $root tests cases sizes_garbled.txt] \
+        -write [file join $scratch sizes.txt] -report [file join $scratch sizing.rst] \
+        -out [file join $scratch sizing]] status output
+    list $status [string match "*sizes_garbled.txt*" $output]
+} -result {1 1}
+
+test cli-size-unknown-option {size with an unknown option prints the usage} -body {
+    lindex [ossamux size -rounds 5] 0
+} -result 2
+
+test cli-fit-unknown-option {fit with an unknown option prints the usage} -body {
+    lindex [ossamux fit [file join $scratch table.txt] -corner tt] 0
+} -result 2
+
+test cli-fit-kit {fit with PDK_ROOT on a kit that is not there fails} -setup {
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) [file join $scratch nokit]
+} -body {
+    lassign [ossamux fit [file join $scratch table.txt] -out [file join $scratch fit]] status output
+    list $status [string match "*cannot be read*" $output] [file exists [file join $scratch table.txt]]
+} -cleanup {
+    set ::env(PDK_ROOT) $saved
+} -result {1 1 0}
+
+test cli-check-equations-missing-table {check-equations with no table cannot run and fails} -body {
+    ossamux check-equations -table [file join $scratch absent.txt] -out [file join $scratch equations]
+} -match glob -result {1 {check-equations: cannot run: fitted table */absent.txt cannot be read}}
 
 cleanupTests

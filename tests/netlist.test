@@ -24,8 +24,10 @@ proc devices {path cell} {
             set inside 1
         } elseif {[regexp {^\.ends} $line]} {
             set inside 0
-        } elseif {$inside && [regexp -nocase {^x(\S+)\s.*\sw=(\S+)\s+l=(\S+)(?:\s+m=(\d+))?} $line -> name w l m]} {
-            dict set found $name [list $w $l [expr {$m eq "" ? 1 : $m}]]
+        } elseif {$inside && [regexp -nocase {^x(\S+)\s.*\sw=(\S+)\s+l=(\S+)} $line -> name w l]} {
+            set m 1
+            regexp {\sm=(\d+)} $line -> m
+            dict set found $name [list $w $l $m]
         }
     }
     close $handle

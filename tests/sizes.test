@@ -14,10 +14,10 @@ set cases [file join $root tests cases]
 set scratch [file join $root build test sizes]
 file mkdir $scratch
 
-# Copy of the project sizes with one line replaced or removed
+# Copy of the starting sizes with one line replaced or removed
 proc variant {key value} {
     global root scratch
-    set handle [open [file join $root cells sizes.txt] r]
+    set handle [open [file join $root tests cases sizes_start.txt] r]
     set lines {}
     foreach line [split [read $handle] \n] {
         if {[lindex $line 0] eq $key} {

@@ -19,16 +19,123 @@ proc ::ossamux::netlist::cells {} {
 # ----------------------------------------------------------------------------
 
 # One kit device with its fingers as m, each finger a separate drawn gate
-proc ::ossamux::netlist::Device {name type d g s b width length count} {
+proc ::ossamux::netlist::Device {name type d g s b width length count {junctions {}}} {
     variable nfet
     variable pfet
     set model [expr {$type eq "n" ? $nfet : $pfet}]
     set line [format "%-10s %-5s %-5s %-5s %-4s %s w=%s l=%s" \
         $name $d $g $s $b $model $width $length]
+    if {[llength $junctions] > 0} {
+        foreach key {ad as pd ps} {
+            append line " $key=[format %.4g [dict get $junctions $key]]"
+        }
+    }
     if {$count > 1} {
         append line " m=$count"
     }
     return $line
+}
+
+# ----------------------------------------------------------------------------
+# Diffusion of the switch rows
+# ----------------------------------------------------------------------------
+
+# Fingers of one row and the net of each source-drain strip, as the layout
+# draws them: edge fingers outside, the pfet row with its dummies first,
+# and the first strip on out.
+proc ::ossamux::netlist::Row {sizes type} {
+    set edge  [lrepeat [dict get $sizes edge_fingers] edge]
+    set main  [lrepeat [dict get $sizes ${type}fet_fingers] main]
+    set dummy [lrepeat [dict get $sizes ${type}fet_dummy_fingers] dummy]
+    if {$type eq "n"} {
+        set fingers [concat $edge $main $dummy $edge]
+    } else {
+        set fingers [concat $edge $dummy $main $edge]
+    }
+    set nets [list out]
+    set side out
+    foreach finger $fingers {
+        if {$finger eq "main"} {
+            set side [expr {$side eq "out" ? "in" : "out"}]
+        }
+        lappend nets [expr {$finger eq "main" ? $side : "out"}]
+    }
+    return [list $fingers $nets]
+}
+
+# Area and perimeter of each finger's source and drain, per finger of each
+# group (main, dummy, edge). An inner strip of 0.28 um is split between the
+# two fingers that share it, and an end strip of 0.285 um belongs to its
+# finger. Perimeters hold the gate edge, as the kit's models expect.
+proc ::ossamux::netlist::diffusion {sizes type} {
+    lassign [Row $sizes $type] fingers nets
+    set inner 0.28
+    set end 0.285
+    set count [llength $fingers]
+    set groups [dict create]
+    foreach group {main dummy edge} width [list \
+            [ossamux::sizes::finger $sizes ${type}fet_w ${type}fet_fingers] \
+            [ossamux::sizes::finger $sizes ${type}fet_dummy_w ${type}fet_dummy_fingers] \
+            [ossamux::sizes::finger $sizes ${type}fet_w ${type}fet_fingers]] {
+        dict set groups $group [dict create count 0 width $width in_area 0.0 in_perimeter 0.0 \
+            out_area 0.0 out_perimeter 0.0 left_area 0.0 left_perimeter 0.0 \
+            right_area 0.0 right_perimeter 0.0]
+    }
+    for {set k 0} {$k < $count} {incr k} {
+        set group [lindex $fingers $k]
+        set w [dict get $groups $group width]
+        set row [dict get $groups $group]
+        dict incr row count
+        foreach side {left right} strip [list $k [expr {$k + 1}]] {
+            if {$strip == 0 || $strip == $count} {
+                set area [expr {$end * $w}]
+                set perimeter [expr {2.0 * $w + 2.0 * $end}]
+            } else {
+                set area [expr {$inner * $w / 2.0}]
+                set perimeter [expr {$w + $inner}]
+            }
+            set net [lindex $nets $strip]
+            foreach key [list ${side}_area ${net}_area] value [list $area $area] {
+                dict set row $key [expr {[dict get $row $key] + $value}]
+            }
+            foreach key [list ${side}_perimeter ${net}_perimeter] value [list $perimeter $perimeter] {
+                dict set row $key [expr {[dict get $row $key] + $value}]
+            }
+        }
+        dict set groups $group $row
+    }
+
+    # per finger: main devices have in as drain and out as source, and the
+    # dummies and edge fingers have both on out
+    set result [dict create]
+    dict for {group row} $groups {
+        set n [dict get $row count]
+        if {$n == 0} {
+            dict set result $group [dict create count 0 width [dict get $row width] \
+                ad 0 as 0 pd 0 ps 0 area 0 perimeter 0 sides 0]
+            continue
+        }
+        if {$group eq "main"} {
+            set drain in
+            set source out
+            set sides 1
+        } else {
+            set drain left
+            set source right
+            set sides 2
+        }
+        dict set result $group [dict create \
+            count     $n \
+            width     [dict get $row width] \
+            ad        [expr {[dict get $row ${drain}_area] / $n}] \
+            as        [expr {[dict get $row ${source}_area] / $n}] \
+            pd        [expr {[dict get $row ${drain}_perimeter] / $n}] \
+            ps        [expr {[dict get $row ${source}_perimeter] / $n}] \
+            area      [expr {[dict get $row out_area] / $n}] \
+            perimeter [expr {[dict get $row out_perimeter] / $n}] \
+            sides     $sides]
+    }
+    return $result
 }
 
 proc ::ossamux::netlist::Inverter {sizes stage in out} {
@@ -45,39 +152,42 @@ proc ::ossamux::netlist::Inverter {sizes stage in out} {
 # Cells
 # ----------------------------------------------------------------------------
 
-proc ::ossamux::netlist::tg_switch {sizes} {
+proc ::ossamux::netlist::tg_switch {sizes {name tg_switch}} {
     set l [dict get $sizes switch_l]
-    set edges [expr {2 * [dict get $sizes edge_fingers]}]
-    set lines [list ".subckt tg_switch in out en en_b vdd vss"]
+    set n [diffusion $sizes n]
+    set p [diffusion $sizes p]
+    set lines [list ".subckt $name in out en en_b vdd vss"]
 
     lappend lines "* main devices"
     lappend lines [Device xn_main n in en out vss \
         [ossamux::sizes::finger $sizes nfet_w nfet_fingers] $l \
-        [dict get $sizes nfet_fingers]]
+        [dict get $sizes nfet_fingers] [dict get $n main]]
     lappend lines [Device xp_main p in en_b out vdd \
         [ossamux::sizes::finger $sizes pfet_w pfet_fingers] $l \
-        [dict get $sizes pfet_fingers]]
+        [dict get $sizes pfet_fingers] [dict get $p main]]
 
     lappend lines "* charge-cancelling dummies, each on the opposite phase"
     if {[dict get $sizes nfet_dummy_fingers] > 0} {
         lappend lines [Device xn_dummy n out en_b out vss \
             [ossamux::sizes::finger $sizes nfet_dummy_w nfet_dummy_fingers] $l \
-            [dict get $sizes nfet_dummy_fingers]]
+            [dict get $sizes nfet_dummy_fingers] [dict get $n dummy]]
     }
     if {[dict get $sizes pfet_dummy_fingers] > 0} {
         lappend lines [Device xp_dummy p out en out vdd \
             [ossamux::sizes::finger $sizes pfet_dummy_w pfet_dummy_fingers] $l \
-            [dict get $sizes pfet_dummy_fingers]]
+            [dict get $sizes pfet_dummy_fingers] [dict get $p dummy]]
     }
 
-    if {$edges > 0} {
+    if {[dict get $sizes edge_fingers] > 0} {
         lappend lines "* edge fingers, held off"
         lappend lines [Device xn_edge n out vss out vss \
-            [ossamux::sizes::finger $sizes nfet_w nfet_fingers] $l $edges]
+            [ossamux::sizes::finger $sizes nfet_w nfet_fingers] $l \
+            [dict get $n edge count] [dict get $n edge]]
         lappend lines [Device xp_edge p out vdd out vdd \
-            [ossamux::sizes::finger $sizes pfet_w pfet_fingers] $l $edges]
+            [ossamux::sizes::finger $sizes pfet_w pfet_fingers] $l \
+            [dict get $p edge count] [dict get $p edge]]
     }
-    lappend lines ".ends tg_switch"
+    lappend lines ".ends $name"
     return [join $lines \n]
 }
 

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 namespace eval ::ossamux::ngspice {
-    namespace export workers run parse figures
+    namespace export workers run parse figures columns
 
     variable program ngspice
 
@@ -260,6 +260,51 @@ proc ::ossamux::ngspice::figures {result names} {
         dict set values $name [dict get $found $name]
     }
     return $values
+}
+
+# Vectors written by wrdata, which puts the scale before each vector: a
+# dict of the scale and each named vector
+proc ::ossamux::ngspice::columns {path names} {
+    if {![file isfile $path]} {
+        return -code error "wrdata file $path was not written"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set width [expr {2 * [llength $names]}]
+    set data [dict create scale {}]
+    foreach name $names {
+        dict set data $name {}
+    }
+    set number 0
+    foreach line [split [string trim $text] \n] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $width} {
+            return -code error "$path:$number: expected $width columns, got [llength $fields]"
+        }
+        foreach field $fields {
+            if {![Number $field]} {
+                return -code error "$path:$number: '$field' is not a finite number"
+            }
+        }
+        set scale [lindex $fields 0]
+        foreach index [lsearch -all $fields *] {
+            if {$index % 2 == 0 && [lindex $fields $index] != $scale} {
+                return -code error "$path:$number: the scale columns differ"
+            }
+        }
+        dict lappend data scale $scale
+        set index 1
+        foreach name $names {
+            dict lappend data $name [lindex $fields $index]
+            incr index 2
+        }
+    }
+    if {$number == 0 || [string trim $text] eq ""} {
+        return -code error "wrdata file $path is empty"
+    }
+    return $data
 }
 
 package provide ossamux::ngspice 0.1

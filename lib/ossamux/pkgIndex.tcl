@@ -11,3 +11,7 @@ package ifneeded ossamux::ngspice      0.1 [list source [file join $dir ngspice.
 package ifneeded ossamux::montecarlo   0.1 [list source [file join $dir montecarlo.tcl]]
 package ifneeded ossamux::pelgrom      0.1 [list source [file join $dir pelgrom.tcl]]
 package ifneeded ossamux::loadercheck  0.1 [list source [file join $dir loadercheck.tcl]]
+package ifneeded ossamux::equations    0.1 [list source [file join $dir equations.tcl]]
+package ifneeded ossamux::fit          0.1 [list source [file join $dir fit.tcl]]
+package ifneeded ossamux::sizing       0.1 [list source [file join $dir sizing.tcl]]
+package ifneeded ossamux::eqcheck      0.1 [list source [file join $dir eqcheck.tcl]]
