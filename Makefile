@@ -79,8 +79,7 @@ check-equations:
 # the same runs into build/, for the committed copies to be compared with
 rebuilt-sizing:
 	tclsh bin/ossamux fit build/fit/fit_table.txt -out build/fit/runs
-	tclsh bin/ossamux size -write build/sizing/sizes.txt -report build/sizing/sizing.rst \
-		-out build/sizing/runs
+	tclsh bin/ossamux size -write build/sizing/sizes.txt -report build/sizing/sizing.rst
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -35,7 +35,7 @@ The findings of the first review are listed in the following table, most serious
      - An nfet of 24 um² at L 0.18 gave a 40-sample sigma of 1.61 %, over the 1.5 % limit, and a 40-sample sigma has an 11 % standard error.
      - high
      - The nfet starts at 160/0.25, and the design target is 1.2 % true sigma, confirmed by 500 samples.
-     - The sizing sweep, which holds the Pelgrom estimate of the channel difference to 1.2 % at tt and kept nfet 180/0.25 in 36 fingers at 1.16 % (existing, Switch Sizing, section 4). The ron_mismatch row and the 500-sample run (to come).
+     - The sizing sweep, which holds the Pelgrom estimate of the channel difference to 1.2 % at tt and kept nfet 180/0.25 in 36 fingers at 1.16 % (existing, Switch Sizing, section 4). ``make check-equations`` runs 200 tt_mm samples of two tg_switch cells of the sizes file, whose fingers carry the kit's mult beside m, and reads 1.25 % against the equations' 1.16 % (existing). The ron_mismatch row and the 500-sample run (to come).
    * - 4
      - At the drawn finger width the nfet at L 0.18 leaks 11 to 21 pA/um, so the width that mismatch needs leaks 2.6 to 5.9 nA.
      - high

@@ -78,7 +78,7 @@ test cli-size-missing-table {size with a table that is not there fails, naming i
         -report [file join $scratch sizing.rst] -out [file join $scratch sizing]
 } -match glob -result {1 {ossamux: fitted table */absent.txt cannot be read}}
 
-test cli-size-writes-nothing-on-failure {a failed size run leaves no sizes file} -body {
+test cli-size-writes-nothing-on-failure {a size run that cannot start leaves no sizes file or report} -body {
     ossamux size -table [file join $scratch absent.txt] -write [file join $scratch sizes.txt] \
         -report [file join $scratch sizing.rst] -out [file join $scratch sizing]
     list [file exists [file join $scratch sizes.txt]] [file exists [file join $scratch sizing.rst]]

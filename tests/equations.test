@@ -111,7 +111,8 @@ test equations-1.1 {the committed table holds both devices at the four locked co
 } -result {{tt ss_hot ss_cold ff_hot} {nfet_01v8 pfet_01v8}}
 
 test equations-1.2 {a row holds every column with its corner and device} -body {
-    set row [ossamux::equations::params $table tt pfet_01v8]
+    set row [ossamux::equations::params \
+        [ossamux::equations::read_table [file join $cases fit_table_tt.txt]] tt pfet_01v8]
     list [dict size $row] [dict get $row vth0_v] [dict get $row leak_high_pa_um] \
         [dict get $row corner] [dict get $row device]
 } -result {19 0.894 0.00045519 tt pfet_01v8}
@@ -428,19 +429,21 @@ test equations-5.2 {pfet overlap charge is both overlaps across the supply} -bod
 test equations-5.3 {nfet channel charge from cox and the soft drive} -body {
     set params [ossamux::equations::params $table tt nfet_01v8]
     set vt [thermal 27]
-    set x [expr {(0.9 - [ossamux::equations::threshold $params 0.9]) / (2.0 * 1.49 * $vt)}]
-    set veff [expr {2.0 * 1.49 * $vt * log(1.0 + exp($x))}]
+    set n [dict get $params n_slope]
+    set x [expr {(0.9 - [ossamux::equations::threshold $params 0.9]) / (2.0 * $n * $vt)}]
+    set veff [expr {2.0 * $n * $vt * log(1.0 + exp($x))}]
     expr {[dict get [ossamux::equations::charge $table tt nfet_01v8 0.9 160 0.25] channel]
-        / (-7.1153e-15 * 160 * 0.25 * $veff)}
+        / (-[dict get $params cox_ff_um2] * 1e-15 * 160 * 0.25 * $veff)}
 } -match near -result 1.0
 
 test equations-5.4 {pfet channel charge with the body on the input} -body {
     set params [ossamux::equations::params $table ss_cold pfet_01v8]
     set vt [thermal 27]
-    set x [expr {(1.2 - [ossamux::equations::threshold $params 0.0]) / (2.0 * 2.0 * $vt)}]
-    set veff [expr {2.0 * 2.0 * $vt * log(1.0 + exp($x))}]
+    set n [dict get $params n_slope]
+    set x [expr {(1.2 - [ossamux::equations::threshold $params 0.0]) / (2.0 * $n * $vt)}]
+    set veff [expr {2.0 * $n * $vt * log(1.0 + exp($x))}]
     expr {[dict get [ossamux::equations::charge $table ss_cold pfet_01v8 1.2 250 0.25 input] channel]
-        / (7.8064e-15 * 250 * 0.25 * $veff)}
+        / ([dict get $params cox_ff_um2] * 1e-15 * 250 * 0.25 * $veff)}
 } -match near -result 1.0
 
 test equations-5.5 {nfet charge is negative, pfet positive, total the sum} -body {
@@ -621,5 +624,38 @@ test equations-7.14 {bandwidth of no resistance fails} -body {
 test equations-7.15 {bandwidth of a negative capacitance fails} -body {
     ossamux::equations::bandwidth 450 -1e-12
 } -returnCodes error -result {bandwidth needs a resistance and a capacitance above 0}
+
+# ----------------------------------------------------------------------------
+# Models without mismatch
+# ----------------------------------------------------------------------------
+
+set flat [file join $root build test equations flat]
+file mkdir $flat
+set handle [open [file join $flat models_global.spice] w]
+puts $handle "* Matching constants of a flat kit\n.param\n+ sw_mm_vth0_sky130_fd_pr__nfet_01v8 = 3.356e-03"
+close $handle
+set handle [open [file join $flat models_fet.spice] w]
+puts $handle [join {
+    ".subckt sky130_fd_pr__nfet_01v8 d g s b mult=1"
+    ".param l = 1 w = 1"
+    "Msky130_fd_pr__nfet_01v8 d g s b nshort_model l = {l} w = {w}"
+    "+ delvto = {0.002/l}"
+    ".ends sky130_fd_pr__nfet_01v8"
+} \n]
+close $handle
+
+test equations-8.1 {a threshold with no mismatch draw fails} -body {
+    ossamux::equations::finger_sigma nfet_01v8 5 0.25 36 $flat
+} -returnCodes error -result {the models give nfet_01v8 no threshold mismatch}
+
+test equations-8.2 {the mismatch of such models fails rather than reading 0} -body {
+    ossamux::equations::mismatch $table tt 0.9 180 190 0.25 rail $flat
+} -returnCodes error -result {the models give nfet_01v8 no threshold mismatch}
+
+test equations-8.3 {fingers average their own draws} -body {
+    set one [ossamux::equations::finger_sigma nfet_01v8 5 0.25 1]
+    set many [ossamux::equations::finger_sigma nfet_01v8 5 0.25 36]
+    expr {abs($one / $many - 6.0) < 1e-9}
+} -result 1
 
 cleanupTests

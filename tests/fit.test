@@ -104,7 +104,7 @@ test fit-1.3 {the tied fit counts its conducting points} -body {
     set top [tcl::mathfunc::max {*}$g]
     set count 0
     foreach value $g {
-        if {$value > 1e-4 * $top} {
+        if {$value > $ossamux::fit::floor * $top} {
             incr count
         }
     }
@@ -134,6 +134,17 @@ test fit-2.3 {a curve without body effect gives no body factor} -body {
     set found [ossamux::fit::body [dict remove $nfet gamma_sqrtv phi2_v] $vgs $vsb $g]
     dict get $found gamma_sqrtv
 } -result 0.0
+
+test fit-2.4 {a fit that ends on the bound of its search is marked} -body {
+    lassign [rail_curve [dict merge $nfet {gamma_sqrtv 2.0 phi2_v 14.0}] nfet] vgs vsb g
+    set found [ossamux::fit::body [dict remove $nfet gamma_sqrtv phi2_v] $vgs $vsb $g]
+    list [dict get $found phi2_v] [dict get $found bound]
+} -result {8.0 1}
+
+test fit-2.5 {a fit inside the bounds is not marked} -body {
+    lassign [rail_curve $nfet nfet] vgs vsb g
+    dict get [ossamux::fit::body [dict remove $nfet gamma_sqrtv phi2_v] $vgs $vsb $g] bound
+} -result 0
 
 # ----------------------------------------------------------------------------
 # Conducting points

@@ -194,4 +194,20 @@ test netlist-driver-garbled {the driver layout script fails on garbled sizes} -b
         [file exists [file join $scratch garbled gds gate_driver.gds]]
 } -result {1 1 0}
 
+test netlist-mult-beside-m {every kit device with fingers carries mult equal to m} -body {
+    set bad {}
+    foreach cell {tg_switch gate_driver} {
+        set handle [open [file join $root cells $cell.spice] r]
+        foreach line [split [read $handle] \n] {
+            if {[regexp {sky130_fd_pr__} $line] && [regexp {\sm=(\d+)} $line -> m]} {
+                if {![regexp {\smult=(\d+)} $line -> mult] || $mult != $m} {
+                    lappend bad [lindex $line 0]
+                }
+            }
+        }
+        close $handle
+    }
+    set bad
+} -result {}
+
 cleanupTests

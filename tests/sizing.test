@@ -31,7 +31,8 @@ proc passing {} {
 
 # One candidate's figures by corner
 proc figures {args} {
-    set row {ron_max 300.0 ron_level 0.9 ron_mid 250.0 mismatch 0.6 leakage 1e-10 channel 2e-13 out_load 2.4e-12}
+    set row {ron_max 300.0 ron_level 0.9 ron_mid 250.0 mismatch 0.6 leakage 1.1e-10
+        leakage_n 1e-10 leakage_p 1e-11 channel 2e-13 out_load 2.4e-12}
     set result [dict create]
     foreach corner {tt ss_hot ss_cold ff_hot} {
         dict set result $corner $row
@@ -39,7 +40,7 @@ proc figures {args} {
     foreach {name value} $args {
         set corner [dict get [ossamux::sizing::budgets] $name corner]
         set key [dict get {ron_cold ron_max ron_hot ron_max ron_mid ron_mid
-            mismatch mismatch leakage leakage out_load out_load} $name]
+            mismatch mismatch leakage_n leakage_n leakage_p leakage_p out_load out_load} $name]
         dict set result $corner $key $value
     }
     return $result
@@ -69,13 +70,13 @@ proc proposal {} {
 # Budgets
 # ----------------------------------------------------------------------------
 
-test sizing-1.1 {six budgets, each at its corner} -body {
+test sizing-1.1 {seven budgets, each at its corner} -body {
     set result {}
     dict for {name budget} [ossamux::sizing::budgets] {
         lappend result $name [dict get $budget corner] [dict get $budget limit]
     }
     set result
-} -result {ron_cold ss_cold 900 ron_hot ss_hot 900 ron_mid tt 450 mismatch tt 1.2 leakage ff_hot 1.7e-9 out_load ss_hot 6.5e-12}
+} -result {ron_cold ss_cold 900 ron_hot ss_hot 900 ron_mid tt 450 mismatch tt 1.2 leakage_n ff_hot 1.2e-9 leakage_p ff_hot 0.5e-9 out_load ss_hot 6.5e-12}
 
 test sizing-1.2 {each budget carries its unit and source} -body {
     set result {}
@@ -83,7 +84,7 @@ test sizing-1.2 {each budget carries its unit and source} -body {
         lappend result [dict get $budget unit] [expr {[string length [dict get $budget source]] > 0}]
     }
     set result
-} -result {Ohm 1 Ohm 1 Ohm 1 % 1 A 1 F 1}
+} -result {Ohm 1 Ohm 1 Ohm 1 % 1 A 1 A 1 F 1}
 
 # ----------------------------------------------------------------------------
 # Judging figures
@@ -107,33 +108,37 @@ dict for {name budget} [ossamux::sizing::budgets] {
     } -result {}
 }
 
-test sizing-2.14 {a figure at its limit passes} -body {
+test sizing-2.20 {a figure at its limit passes} -body {
     ossamux::sizing::judge [dict replace [passing] ron_mid 450]
 } -result {}
 
-test sizing-2.15 {two misses are both named} -body {
-    set misses [ossamux::sizing::judge [dict replace [passing] leakage 3.4e-9 ron_cold 990.0]]
-    list [lsort [dict keys $misses]] [format %.3f [dict get $misses leakage]] \
+test sizing-2.21 {two misses are both named} -body {
+    set misses [ossamux::sizing::judge [dict replace [passing] leakage_n 2.4e-9 ron_cold 990.0]]
+    list [lsort [dict keys $misses]] [format %.3f [dict get $misses leakage_n]] \
         [format %.3f [dict get $misses ron_cold]]
-} -result {{leakage ron_cold} 1.000 0.100}
+} -result {{leakage_n ron_cold} 1.000 0.100}
 
-test sizing-2.16 {a figure written as a whole number keeps its excess} -body {
+test sizing-2.26 {a figure below 0 fails} -body {
+    ossamux::sizing::judge [dict replace [passing] leakage_p -1e-10]
+} -returnCodes error -result {figure leakage_p is below 0: -1e-10}
+
+test sizing-2.22 {a figure written as a whole number keeps its excess} -body {
     format %.3f [dict get [ossamux::sizing::judge [dict replace [passing] ron_cold 990]] ron_cold]
 } -result 0.100
 
-test sizing-2.17 {figures beyond the budgets are passed over} -body {
+test sizing-2.23 {figures beyond the budgets are passed over} -body {
     ossamux::sizing::judge [dict replace [passing] ron_level 0.7 channel 1e-9]
 } -result {}
 
-test sizing-2.18 {a missing figure fails} -body {
+test sizing-2.24 {a missing figure fails} -body {
     ossamux::sizing::judge [dict remove [passing] out_load]
 } -returnCodes error -result {figure out_load is missing}
 
-test sizing-2.19 {a figure that is not a number fails} -body {
+test sizing-2.25 {a figure that is not a number fails} -body {
     ossamux::sizing::judge [dict replace [passing] mismatch high]
 } -returnCodes error -result {figure mismatch is not a number: 'high'}
 
-test sizing-2.20 {a nan figure fails} -body {
+test sizing-2.27 {a nan figure fails} -body {
     ossamux::sizing::judge [dict replace [passing] ron_hot nan]
 } -returnCodes error -result {figure ron_hot is not a number: 'nan'}
 
@@ -272,18 +277,18 @@ test sizing-5.4 {of equal areas the first is kept} -body {
 
 test sizing-5.5 {with none met the least worst excess is kept, least first} -body {
     ossamux::sizing::choose [list $large $small] \
-        [list [figures ron_hot 936.0 leakage 1.768e-9] [figures mismatch 1.272]]
+        [list [figures ron_hot 936.0 leakage_n 1.248e-9] [figures mismatch 1.272]]
 } -result 0
 
 test sizing-5.6 {with none met the least worst excess is kept, least last} -body {
     ossamux::sizing::choose [list $small $large] \
-        [list [figures mismatch 1.272] [figures ron_hot 936.0 leakage 1.768e-9]]
+        [list [figures mismatch 1.272] [figures ron_hot 936.0 leakage_n 1.248e-9]]
 } -result 1
 
 test sizing-5.7 {each budget is read at its own corner} -body {
     set figures [figures]
     dict set figures ff_hot ron_max 5000
-    dict set figures tt leakage 1e-6
+    dict set figures tt leakage_n 1e-6
     ossamux::sizing::choose [list $large $small] \
         [list [figures] $figures]
 } -result 1
@@ -336,7 +341,7 @@ test sizing-8.3 {the sweep deck prints every figure and writes the Ron curves} -
     set control [dict get [ossamux::sizing::Bench ss_cold [list $small $large]] control]
     list [llength [lsearch -all $control {echo "*}]] [lsearch -inline $control "wrdata *"] \
         [lsearch -inline $control "dc *"]
-} -result {12 {wrdata sizing_ss_cold_ron.txt r_0 r_1} {dc vin 0 1.8 0.01}}
+} -result {20 {wrdata sizing_ss_cold_ron.txt r_0 r_1} {dc vin 0 1.8 0.01}}
 
 test sizing-8.4 {the spread is Pelgrom's sigma times the slope, by hand} -body {
     set sigma [ossamux::pelgrom::sigma_vth sky130_fd_pr__nfet_01v8 5 0.25 [dict get $small nfet_fingers]]

@@ -27,14 +27,17 @@ namespace eval ::ossamux::eqcheck {
         ron_n           tt       {ron nfet_01v8 0.3 rail}              0.10
         ron_p           tt       {ron pfet_01v8 1.5 rail}              0.10
         ron_n_tied      tt       {ron nfet_01v8 0.6 input}             0.10
+        ron_p_tied      tt       {ron pfet_01v8 1.2 input}             0.10
         ron_switch      ss_cold  {ron_switch 1.03 rail}                0.10
         charge_n        tt       {charge nfet_01v8 0.3 off}            0.20
         charge_n_off    tt       {charge nfet_01v8 1.8 off}            0.20
         charge_p        tt       {charge pfet_01v8 1.5 off}            0.20
         charge_dummy_n  tt       {charge nfet_01v8 0.9 on}             0.20
+        charge_dummy_p  tt       {charge pfet_01v8 0.9 on}             0.20
         load            ss_hot   {load}                                0.05
         leakage         ff_hot   {leakage}                             0.20
         mismatch        tt       {mismatch 0.9}                        0.25
+        mismatch_switch tt       {mismatch_switch 0.9}                 0.25
     }
 
     # The sizing sweep's figures of the sizes file against the equations at
@@ -46,6 +49,8 @@ namespace eval ::ossamux::eqcheck {
         ron_mid      0.10
         mismatch     0.10
         leakage      0.20
+        leakage_n    0.20
+        leakage_p    0.20
         channel      0.05
     }
 }
@@ -82,7 +87,7 @@ proc ::ossamux::eqcheck::bench {corner netlist} {
     set tran 0
     set ac 0
     foreach {name at equation tolerance} $points {
-        if {$at ne $corner || $name eq "mismatch"} {
+        if {$at ne $corner || [string match mismatch* $name]} {
             continue
         }
         set kind [lindex $equation 0]
@@ -155,15 +160,20 @@ proc ::ossamux::eqcheck::bench {corner netlist} {
     return [ossamux::deck::parse [join $lines \n] "equation check at $corner"]
 }
 
-# Two switches of one finger each at mid-rail, one Ron difference a sample
-proc ::ossamux::eqcheck::MismatchBench {} {
+# Two switches at mid-rail, one Ron difference a sample: single fingers, or
+# two tg_switch cells of the sizes file with all their fingers
+proc ::ossamux::eqcheck::MismatchBench {{cell ""}} {
     set geometry [Geometry]
     set lines [list "* hand equation check, Ron difference of two switches" \
         "vdd vdd 0 dc {vdd}" "vin in 0 dc 0.9"]
     foreach side {a b} {
-        lappend lines "e_$side o_$side x_$side in 0 1" "v_$side x_$side 0 dc -1m" \
-            "xn_$side in vdd o_$side 0 [Device nfet_01v8] $geometry" \
-            "xp_$side in 0 o_$side vdd [Device pfet_01v8] $geometry"
+        lappend lines "e_$side o_$side x_$side in 0 1" "v_$side x_$side 0 dc -1m"
+        if {$cell eq ""} {
+            lappend lines "xn_$side in vdd o_$side 0 [Device nfet_01v8] $geometry" \
+                "xp_$side in 0 o_$side vdd [Device pfet_01v8] $geometry"
+        } else {
+            lappend lines "x_$side in o_$side vdd 0 vdd 0 $cell"
+        }
     }
     lappend lines ".control" "op" "let ra = 1m / i(v_a)" "let rb = 1m / i(v_b)" \
         "let delta_pct = 100 * (ra - rb) / ((ra + rb) / 2)" \
@@ -205,6 +215,11 @@ proc ::ossamux::eqcheck::expected {table sizes name corner equation} {
         mismatch {
             lassign $equation - vin
             return [ossamux::equations::mismatch $table $corner $vin $width $width $length]
+        }
+        mismatch_switch {
+            lassign $equation - vin
+            return [ossamux::equations::mismatch $table $corner $vin [dict get $sizes nfet_w] \
+                [dict get $sizes pfet_w] [dict get $sizes switch_l]]
         }
     }
     return -code error "point $name has an unknown equation '$kind'"
@@ -260,7 +275,7 @@ proc ::ossamux::eqcheck::run {table_path sizes_path folder {workers 0}} {
 
     set corners {}
     foreach {name corner equation tolerance} $points {
-        if {$name ne "mismatch" && $corner ni $corners} {
+        if {![string match mismatch* $name] && $corner ni $corners} {
             lappend corners $corner
         }
     }
@@ -271,12 +286,16 @@ proc ::ossamux::eqcheck::run {table_path sizes_path folder {workers 0}} {
     }
     set results [ossamux::ngspice::run [file join $folder points] $jobs -workers $workers]
 
-    set path [file join $folder mismatch.sp]
-    set handle [open $path w]
-    puts -nonewline $handle [MismatchBench]
-    close $handle
-    set spread [ossamux::montecarlo::run -bench $path -corner tt -samples $samples \
-        -figures delta_pct -folder [file join $folder mismatch] -workers $workers]
+    set spreads [dict create]
+    foreach {point cell netlists} [list mismatch "" {} mismatch_switch tg_switch [list $netlist]] {
+        set path [file join $folder $point.sp]
+        set handle [open $path w]
+        puts -nonewline $handle [MismatchBench $cell]
+        close $handle
+        set spread [ossamux::montecarlo::run -bench $path -netlists $netlists -corner tt \
+            -samples $samples -figures delta_pct -folder [file join $folder $point] -workers $workers]
+        dict set spreads $point [dict get $spread summary delta_pct sigma]
+    }
 
     set swept [lindex [ossamux::sizing::sweep [file join $folder sweep] [list $sizes] $workers] 0]
     set estimated [ossamux::sizing::estimate $table $sizes]
@@ -290,8 +309,8 @@ proc ::ossamux::eqcheck::run {table_path sizes_path folder {workers 0}} {
     }
     foreach {name corner equation tolerance} $points {
         set value [expected $table $sizes $name $corner $equation]
-        if {$name eq "mismatch"} {
-            set simulation [dict get $spread summary delta_pct sigma]
+        if {[string match mismatch* $name]} {
+            set simulation [dict get $spreads $name]
         } elseif {$name eq "leakage"} {
             set found [ossamux::ngspice::figures [dict get $results check_$corner] \
                 [list ${name}_low ${name}_high]]

@@ -7,7 +7,8 @@ package require ossamux::pelgrom
 
 namespace eval ::ossamux::equations {
     namespace export read_table params threshold conductance ron ron_switch curve \
-        greatest least charge injection mismatch load leakage bandwidth
+        greatest least charge injection mismatch finger_sigma load leakage \
+        device_leakage bandwidth
 
     variable devices {nfet_01v8 pfet_01v8}
 
@@ -308,8 +309,7 @@ proc ::ossamux::equations::mismatch {table corner vin wn wp l {body rail} {folde
         if {abs($fingers - round($fingers)) > 1e-6} {
             return -code error "$device width $w um is no whole number of $finger um fingers"
         }
-        set sigma [ossamux::pelgrom::sigma_vth sky130_fd_pr__$device $finger $l \
-            [expr {int(round($fingers))}] $folder]
+        set sigma [finger_sigma $device $finger $l [expr {int(round($fingers))}] $folder]
         lassign [Bias $params $vin $vdd $body] vgs vsb
         set step 1e-3
         set up [unit_conductance $params [expr {$vgs + $step}] $vsb]
@@ -319,6 +319,16 @@ proc ::ossamux::equations::mismatch {table corner vin wn wp l {body rail} {folde
         set squares [expr {$squares + pow($slope * $sigma, 2)}]
     }
     return [expr {100.0 * sqrt(2.0 * $squares) / $total}]
+}
+
+# Threshold sigma of a device of several fingers, each drawing its own
+# offset. A model without a draw reads zero, which would pass any budget.
+proc ::ossamux::equations::finger_sigma {device finger l count {folder ""}} {
+    set sigma [ossamux::pelgrom::sigma_vth sky130_fd_pr__$device $finger $l $count $folder]
+    if {!($sigma > 0)} {
+        return -code error "the models give $device no threshold mismatch"
+    }
+    return $sigma
 }
 
 # ----------------------------------------------------------------------------
@@ -375,6 +385,16 @@ proc ::ossamux::equations::leakage {table corner wn wp} {
             set current [expr {$current + [dict get $params $column] * 1e-12 * $w}]
         }
         lappend pairs $case [expr {abs($current)}]
+    }
+    return [greatest $pairs]
+}
+
+# The same for one device's share of that current
+proc ::ossamux::equations::device_leakage {table corner device w} {
+    set params [params $table $corner $device]
+    set pairs {}
+    foreach {case column} {low leak_low_pa_um high leak_high_pa_um} {
+        lappend pairs $case [expr {abs([dict get $params $column] * 1e-12 * $w)}]
     }
     return [greatest $pairs]
 }

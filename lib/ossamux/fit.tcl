@@ -16,10 +16,13 @@ namespace eval ::ossamux::fit {
     variable step    0.01
 
     # points below this share of the largest conductance are leakage
-    variable floor   1e-4
+    variable floor   1e-3
 
     # test sizes of the junction runs, um2 and um
     variable probe   10.0
+
+    # search range of the surface potential term, V
+    variable phi_bounds {0.2 8.0}
 }
 
 # ----------------------------------------------------------------------------
@@ -283,10 +286,14 @@ proc ::ossamux::fit::tied {vgs g temp} {
 # Body factor and surface potential from the curve with the body at the rail.
 # The two trade off along a long, flat valley, so for each surface potential
 # the body factor is searched on its own before the potential is refined.
+# The potential stays within the bounds of the search; a fit that ends on a
+# bound is marked.
 proc ::ossamux::fit::body {params vgs vsb g} {
+    variable phi_bounds
+    lassign $phi_bounds least greatest
     set points [Points $vgs $vsb $g]
     set best {}
-    set grids [list {0.2 8.0 0.2}]
+    set grids [list [list $least $greatest 0.2]]
     for {set pass 0} {$pass < 3} {incr pass} {
         lassign [lindex $grids $pass] p1 p2 pstep
         for {set phi $p1} {$phi <= $p2 + 1e-9} {set phi [expr {$phi + $pstep}]} {
@@ -298,10 +305,19 @@ proc ::ossamux::fit::body {params vgs vsb g} {
         }
         lassign $best - phi
         set step [expr {$pstep / 10.0}]
-        lappend grids [list [expr {max(0.05, $phi - 10 * $step)}] [expr {$phi + 10 * $step}] $step]
+        lappend grids [list [expr {max($least, $phi - 10 * $step)}] \
+            [expr {min($greatest, $phi + 10 * $step)}] $step]
     }
     lassign $best cost phi gamma
-    return [dict create phi2_v $phi gamma_sqrtv $gamma cost $cost count [expr {[llength $points] / 3}]]
+    set bound 0
+    foreach edge [list $least $greatest] {
+        if {abs($phi - $edge) < 1e-9} {
+            set phi $edge
+            set bound 1
+        }
+    }
+    return [dict create phi2_v $phi gamma_sqrtv $gamma cost $cost bound $bound \
+        count [expr {[llength $points] / 3}]]
 }
 
 # Body factor of least cost at one surface potential, by golden section

@@ -30,8 +30,9 @@ proc ::ossamux::netlist::Device {name type d g s b width length count {junctions
             append line " $key=[format %.4g [dict get $junctions $key]]"
         }
     }
+    # The kit scales its mismatch by mult, not by m, so both are given.
     if {$count > 1} {
-        append line " m=$count"
+        append line " m=$count mult=$count"
     }
     return $line
 }

@@ -9,21 +9,23 @@ package require ossamux::equations
 package require ossamux::netlist
 package require ossamux::pelgrom
 package require ossamux::sizes
+package require ossamux::fit
 
 namespace eval ::ossamux::sizing {
     namespace export budgets judge propose candidates sweep choose run write_sizes
 
     # Design targets. The Ron targets hold a tenth of the row back for the
-    # extracted wiring. The switch's leakage share is the nfet and pfet
-    # allocation of the leakage budget, and the load on out is the upper
-    # end of the pedestal budget's capacitance.
+    # extracted wiring. Each device's leakage is held to its allocation in
+    # the leakage budget, and the load on out to the upper end of the
+    # pedestal budget's capacitance.
     # name        corner   limit    unit  source
     variable budgets {
         ron_cold    ss_cold  900      Ohm   {ron_worst_cold row, 1000 Ohm less a tenth}
         ron_hot     ss_hot   900      Ohm   {ron_worst row, 1000 Ohm less a tenth}
         ron_mid     tt       450      Ohm   {ron_mid row, 500 Ohm less a tenth}
         mismatch    tt       1.2      %     {design target of the mismatch budget}
-        leakage     ff_hot   1.7e-9   A     {nfet 1.2 nA and pfet 0.5 nA of the leakage budget}
+        leakage_n   ff_hot   1.2e-9   A     {nfet allocation of the leakage budget}
+        leakage_p   ff_hot   0.5e-9   A     {pfet allocation of the leakage budget}
         out_load    ss_hot   6.5e-12  F     {upper end of the pedestal budget's load on out}
     }
 
@@ -56,7 +58,8 @@ proc ::ossamux::sizing::budgets {} {
 }
 
 # Budgets that a set of figures misses, each with its excess over the limit
-# as a fraction. A figure that is missing or not a number is an error.
+# as a fraction. A figure that is missing, not a number or below 0 is an
+# error.
 proc ::ossamux::sizing::judge {figures} {
     set misses [dict create]
     dict for {name budget} [budgets] {
@@ -66,6 +69,9 @@ proc ::ossamux::sizing::judge {figures} {
         set value [dict get $figures $name]
         if {![string is double -strict $value] || [regexp -nocase {nan} $value]} {
             return -code error "figure $name is not a number: '$value'"
+        }
+        if {$value < 0} {
+            return -code error "figure $name is below 0: $value"
         }
         set limit [dict get $budget limit]
         if {$value > $limit} {
@@ -150,12 +156,16 @@ proc ::ossamux::sizing::estimate {table sizes {body rail}} {
             [ossamux::equations::curve $table $corner $wn $wp $l $body]] level worst
         set channel [ossamux::equations::load $table $corner $geometry $l]
         lassign [ossamux::equations::leakage $table $corner $wn $wp] - leak
+        lassign [ossamux::equations::device_leakage $table $corner nfet_01v8 $wn] - leak_n
+        lassign [ossamux::equations::device_leakage $table $corner pfet_01v8 $wp] - leak_p
         dict set result $corner [dict create \
             ron_max   $worst \
             ron_level $level \
             ron_mid   [ossamux::equations::ron_switch $table $corner $mid_level $wn $wp $l $body] \
             mismatch  [ossamux::equations::mismatch $table $corner $mid_level $wn $wp $l $body] \
             leakage   $leak \
+            leakage_n $leak_n \
+            leakage_p $leak_p \
             channel   $channel \
             out_load  [out_load $channel]]
     }
@@ -165,8 +175,8 @@ proc ::ossamux::sizing::estimate {table sizes {body rail}} {
 # The budgets' figures, each at its own corner
 proc ::ossamux::sizing::at_budgets {figures} {
     set result [dict create]
-    foreach {name key} {ron_cold ron_max ron_hot ron_max ron_mid ron_mid
-            mismatch mismatch leakage leakage out_load out_load} {
+    foreach {name key} {ron_cold ron_max ron_hot ron_max ron_mid ron_mid mismatch mismatch
+            leakage_n leakage_n leakage_p leakage_p out_load out_load} {
         set corner [dict get [budgets] $name corner]
         dict set result $name [dict get $figures $corner $key]
     }
@@ -303,11 +313,24 @@ proc ::ossamux::sizing::Bench {corner candidates} {
             lappend lines "v${case}_$index x${case}_$index 0 dc -1m"
             lappend lines "x${case}_$index in o${case}_$index $en $en_b vdd 0 $name"
         }
-        # off: input low with out high, and the reverse
+        # off: input low with out high, and the reverse, for the switch and
+        # for each main device alone, the only devices on the input
         lappend lines "vll_$index ll_$index 0 dc 0"
         lappend lines "xll_$index ll_$index high 0 vdd vdd 0 $name"
         lappend lines "vlh_$index lh_$index 0 dc {vdd}"
         lappend lines "xlh_$index lh_$index low 0 vdd vdd 0 $name"
+        set l [dict get $sizes switch_l]
+        foreach type {n p} gate {0 vdd} bulk {0 vdd} {
+            set row [dict get [ossamux::netlist::diffusion $sizes $type] main]
+            set finger [ossamux::sizes::finger $sizes ${type}fet_w ${type}fet_fingers]
+            set count [dict get $sizes ${type}fet_fingers]
+            foreach case {ll lh} level {0 {{vdd}}} other {high low} {
+                set node ${case}_${type}_$index
+                lappend lines "v$node $node 0 dc $level"
+                lappend lines [ossamux::netlist::Device x$node $type $node $gate $other $bulk \
+                    $finger $l $count $row]
+            }
+        }
         # off channel seen from out
         lappend lines "vc_$index c_$index 0 dc $half ac 1"
         lappend lines "xc_$index half c_$index 0 vdd vdd 0 $name"
@@ -321,9 +344,11 @@ proc ::ossamux::sizing::Bench {corner candidates} {
             lappend lines "let g_${case}_$k = i(v${case}_$k) / 1m"
             lappend lines "echo \"g_${case}_$k = \$&g_${case}_$k\""
         }
-        foreach case {ll lh} {
-            lappend lines "let leak_${case}_$k = -i(v${case}_$k)"
-            lappend lines "echo \"leak_${case}_$k = \$&leak_${case}_$k\""
+        foreach case {ll lh ll_n_ lh_n_ ll_p_ lh_p_} {
+            set figure [string trimright leak_${case} _]_$k
+            set source v[string trimright $case _]_$k
+            lappend lines "let $figure = -i($source)"
+            lappend lines "echo \"$figure = \$&$figure\""
         }
     }
     lappend lines "dc vin 0 $vdd 0.01"
@@ -363,7 +388,8 @@ proc ::ossamux::sizing::sweep {folder candidates {workers 0}} {
         set result [dict get $results sizing_$corner]
         set names {}
         for {set k 0} {$k < $count} {incr k} {
-            lappend names g_on_$k g_weak_n_$k g_weak_p_$k leak_ll_$k leak_lh_$k c_$k
+            lappend names g_on_$k g_weak_n_$k g_weak_p_$k leak_ll_$k leak_lh_$k \
+                leak_ll_n_$k leak_lh_n_$k leak_ll_p_$k leak_lh_p_$k c_$k
         }
         set found [ossamux::ngspice::figures $result $names]
         dict for {name values} $found {
@@ -386,9 +412,22 @@ proc ::ossamux::sizing::sweep {folder candidates {workers 0}} {
             set slope_n [expr {($on - [dict get $found g_weak_n_$k]) / 1e-3}]
             set slope_p [expr {($on - [dict get $found g_weak_p_$k]) / 1e-3}]
             set mismatch [Spread $sizes $on $slope_n $slope_p]
-            lassign [ossamux::equations::greatest [list \
-                low [expr {abs([dict get $found leak_ll_$k])}] \
-                high [expr {abs([dict get $found leak_lh_$k])}]]] - leak
+            set leaks [dict create]
+            foreach part {"" _n _p} {
+                lassign [ossamux::equations::greatest [list \
+                    low [expr {abs([dict get $found leak_ll${part}_$k])}] \
+                    high [expr {abs([dict get $found leak_lh${part}_$k])}]]] - value
+                dict set leaks leakage$part $value
+            }
+            # the input touches the main devices alone
+            foreach case {ll lh} {
+                set whole [dict get $found leak_${case}_$k]
+                set parts [expr {[dict get $found leak_${case}_n_$k] + [dict get $found leak_${case}_p_$k]}]
+                if {abs($whole - $parts) > 0.01 * abs($whole) + 1e-15} {
+                    return -code error "sizing at $corner: candidate $k leaks $whole A into its input\
+                        but its main devices $parts A"
+                }
+            }
             set channel [dict get $found c_$k]
             set row [lindex $figures $k]
             dict set row $corner [dict create \
@@ -396,7 +435,9 @@ proc ::ossamux::sizing::sweep {folder candidates {workers 0}} {
                 ron_level $level \
                 ron_mid   [expr {1.0 / $on}] \
                 mismatch  $mismatch \
-                leakage   $leak \
+                leakage   [dict get $leaks leakage] \
+                leakage_n [dict get $leaks leakage_n] \
+                leakage_p [dict get $leaks leakage_p] \
                 channel   $channel \
                 out_load  [out_load $channel]]
             lset figures $k $row
@@ -422,7 +463,7 @@ proc ::ossamux::sizing::Spread {sizes conductance slope_n slope_p} {
     set l [dict get $sizes switch_l]
     set squares 0.0
     foreach type {n p} slope [list $slope_n $slope_p] {
-        set sigma [ossamux::pelgrom::sigma_vth sky130_fd_pr__${type}fet_01v8 \
+        set sigma [ossamux::equations::finger_sigma ${type}fet_01v8 \
             [ossamux::sizes::finger $sizes ${type}fet_w ${type}fet_fingers] $l \
             [dict get $sizes ${type}fet_fingers]]
         set squares [expr {$squares + pow($slope * $sigma, 2)}]
@@ -610,6 +651,7 @@ proc ::ossamux::sizing::CornerRows {figures} {
         lappend rows [list $corner [Figure ron_max [dict get $row ron_max]] \
             [Figure ron_level [dict get $row ron_level]] [Figure ron_mid [dict get $row ron_mid]] \
             [Figure mismatch [dict get $row mismatch]] [Figure leakage [dict get $row leakage]] \
+            [Figure leakage [dict get $row leakage_n]] [Figure leakage [dict get $row leakage_p]] \
             [Figure channel [dict get $row channel]] [Figure out_load [dict get $row out_load]]]
     }
     return $rows
@@ -623,12 +665,12 @@ proc ::ossamux::sizing::report {result table} {
     set sizes [dict get $result sizes]
     set start [dict get $result start]
     set header {Corner {Worst Ron (Ohm)} {at (V)} {Ron 0.9 V (Ohm)} {Mismatch (%)}
-        {Leakage (nA)} {Off channel (pF)} {Out load (pF)}}
+        {Leakage (nA)} {nfet (nA)} {pfet (nA)} {Off channel (pF)} {Out load (pF)}}
     set out {}
 
     lappend out [Title "Switch Sizing" = 1] ""
     lappend out [Title "1 Design" =] ""
-    lappend out "The switch is the plain transmission gate of tg_switch, with both bodies on the rails. The hand equations propose its sizes, and an ngspice sweep on the schematic refines them. Every figure in this report was made by one run of ``bin/ossamux size``, which reads the fitted table written by ``bin/ossamux fit`` (``lib/ossamux/fit_table.txt``). The report is written by that run and is not edited by hand." ""
+    lappend out "The switch is the plain transmission gate of tg_switch, with both bodies on the rails. The hand equations propose its sizes, and an ngspice sweep on the schematic refines them. Every figure in this report, except the plan's own figures quoted in section 4, was made by one run of ``bin/ossamux size``, which reads the fitted table written by ``bin/ossamux fit`` (``lib/ossamux/fit_table.txt``). The report is written by that run and is not edited by hand." ""
     lappend out "The channel length stays at [dict get $sizes switch_l] um, where the off leakage of both devices is small at the drawn finger width, and every finger is [dict get [ossamux::equations::params $table tt nfet_01v8] w_um] um wide. The sizes are judged against the design targets in the following table. Each target is worked at its own corner." ""
     set rows [list {Target Corner Limit Unit Source}]
     dict for {name budget} [budgets] {
@@ -657,8 +699,8 @@ proc ::ossamux::sizing::report {result table} {
     }
 
     lappend out [Title "3 Sweep" =] ""
-    lappend out "The sweep runs [llength $rounds] rounds. Each round puts a three by three grid of main widths around the sizes kept so far, with steps of [join [lmap fraction $rounds {format "%.0f %%" [expr {100 * $fraction}]}] {, }] of the widths (at least one finger pair), and the dummies keep the proposal's shares. One ngspice deck at each corner holds every candidate of the round (``build/sizing/round_N``, job ``sizing_CORNER``), and each candidate's netlist is the tg_switch that ``bin/ossamux netlist`` writes, with the diffusion areas and perimeters that layout draws. A round keeps the candidate of least gate area that meets every target, or, when none does, the one whose worst excess is least. The first round also runs the starting point of the plan. The following table gives every candidate with its figures at the targets' corners." ""
-    set rows [list {Round Candidate {ron_cold (Ohm)} {ron_hot (Ohm)} {ron_mid (Ohm)} {mismatch (%)} {leakage (nA)} {out_load (pF)} Kept}]
+    lappend out "The sweep runs [llength $rounds] rounds. Each round puts a three by three grid of main widths around the sizes kept so far, with steps of [join [lmap fraction $rounds {format "%.0f %%" [expr {100 * $fraction}]}] {, }] of the widths (at least one finger pair), and the dummies keep the proposal's shares. One ngspice deck at each corner holds every candidate of the round (job ``sizing_CORNER`` in ``round_N`` of the run folder, ``build/sizing/runs`` by default), and each candidate's netlist is the tg_switch that ``bin/ossamux netlist`` writes, with the diffusion areas and perimeters that layout draws. A round keeps the candidate of least gate area that meets every target, or, when none does, the one whose worst excess is least. The first round also runs the starting point of the plan. The following table gives every candidate with its figures at the targets' corners." ""
+    set rows [list {Round Candidate {ron_cold (Ohm)} {ron_hot (Ohm)} {ron_mid (Ohm)} {mismatch (%)} {leakage_n (nA)} {leakage_p (nA)} {out_load (pF)} Kept}]
     set number 0
     foreach round [dict get $result rounds] {
         incr number
@@ -669,8 +711,8 @@ proc ::ossamux::sizing::report {result table} {
             set mark [expr {$index == [dict get $round kept] ? "kept" : ([dict size $misses] ? "misses" : "")}]
             lappend rows [list $number [Key $candidate] [Figure ron_cold [dict get $at ron_cold]] \
                 [Figure ron_hot [dict get $at ron_hot]] [Figure ron_mid [dict get $at ron_mid]] \
-                [Figure mismatch [dict get $at mismatch]] [Figure leakage [dict get $at leakage]] \
-                [Figure out_load [dict get $at out_load]] $mark]
+                [Figure mismatch [dict get $at mismatch]] [Figure leakage [dict get $at leakage_n]] \
+                [Figure leakage [dict get $at leakage_p]] [Figure out_load [dict get $at out_load]] $mark]
             incr index
         }
     }
@@ -721,13 +763,21 @@ proc ::ossamux::sizing::report {result table} {
     }
 
     lappend out [Title "6 Limits of the equations" =] ""
-    set high 0.0
+    lassign $ossamux::fit::phi_bounds least greatest
+    set capped {}
     dict for {corner devices} $table {
         dict for {device row} $devices {
-            set high [expr {max($high, [dict get $row phi2_v])}]
+            if {abs([dict get $row phi2_v] - $greatest) < 1e-6} {
+                lappend capped "$device at $corner"
+            }
         }
     }
-    lappend out "The equations are fitted at one length and one finger width, and refuse any other length. The surface potential term phi2 is a fitted shape parameter, not a physical potential. Where the body effect is nearly linear over the supply, phi2 and the body factor trade off along a flat valley, and phi2 runs as high as [format %.2f $high] V. The load is worked with out at mid-rail only, and the mismatch counts the threshold terms of the kit, which are its only mismatch terms for these devices. ``make check-equations`` compares each equation with a single-device run at one point." ""
+    if {[llength $capped] > 0} {
+        set cap " The fit searches phi2 from $least to $greatest V, and it ends on the upper bound for [join $capped {, }], so those rows give the best fit within the search rather than a least fit error."
+    } else {
+        set cap ""
+    }
+    lappend out "The equations are fitted at one length and one finger width, and refuse any other length. The surface potential term phi2 is a fitted shape parameter, not a physical potential. Where the body effect is nearly linear over the supply, phi2 and the body factor trade off along a flat valley.$cap The load is worked with out at mid-rail only, and the mismatch counts the threshold terms of the kit, which are its only mismatch terms for these devices. ``make check-equations`` compares each equation with a single-device run at one point, the sweep's figures of the sizes file with the equations, and the mismatch with 200 tt_mm samples of single fingers and of two tg_switch cells of the sizes file." ""
     return [join $out \n]
 }
 
