@@ -66,9 +66,11 @@ proc ::ossamux::eqcheck::Device {type} {
 proc ::ossamux::eqcheck::Geometry {} {
     variable width
     variable length
-    set area [format %.4g [expr {0.14 * $width}]]
-    set perimeter [format %.4g [expr {$width + 0.28}]]
-    return "w=$width l=$length ad=$area as=$area pd=$perimeter ps=$perimeter"
+    set geometry "w=$width l=$length"
+    dict for {key value} [ossamux::netlist::inner_finger $width] {
+        append geometry " $key=[format %.4g $value]"
+    }
+    return $geometry
 }
 
 # Bench of one corner's points. Ron: out held 1 mV under the input. Charge:

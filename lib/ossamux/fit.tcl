@@ -6,6 +6,7 @@ package require ossamux::models
 package require ossamux::deck
 package require ossamux::ngspice
 package require ossamux::equations
+package require ossamux::netlist
 
 namespace eval ::ossamux::fit {
     namespace export bench run tied body write
@@ -32,7 +33,7 @@ namespace eval ::ossamux::fit {
 # Single devices at the fitted finger: conductance sweeps with the body at
 # the rail and tied to the input, off leakage, and gate and junction
 # capacitance at 1 MHz. Each finger carries the diffusion of an inner
-# finger, half of a shared 0.28 um strip on each side.
+# finger, half of a shared strip on each side.
 proc ::ossamux::fit::bench {corner} {
     variable width
     variable length
@@ -40,9 +41,10 @@ proc ::ossamux::fit::bench {corner} {
     variable probe
     set w $width
     set l $length
-    set area [format %.4g [expr {0.14 * $w}]]
-    set perimeter [format %.4g [expr {$w + 0.28}]]
-    set geometry "w=$w l=$l ad=$area as=$area pd=$perimeter ps=$perimeter"
+    set geometry "w=$w l=$l"
+    dict for {key value} [ossamux::netlist::inner_finger $w] {
+        append geometry " $key=[format %.4g $value]"
+    }
     set nfet sky130_fd_pr__nfet_01v8
     set pfet sky130_fd_pr__pfet_01v8
     set vdd [dict get [ossamux::models::corner $corner] vdd]

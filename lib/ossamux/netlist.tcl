@@ -8,6 +8,10 @@ namespace eval ::ossamux::netlist {
     namespace export cells write
     variable nfet sky130_fd_pr__nfet_01v8
     variable pfet sky130_fd_pr__pfet_01v8
+
+    # source-drain strips as layout draws them, um
+    variable inner_strip 0.28
+    variable end_strip   0.285
 }
 
 proc ::ossamux::netlist::cells {} {
@@ -69,9 +73,11 @@ proc ::ossamux::netlist::Row {sizes type} {
 # two fingers that share it, and an end strip of 0.285 um belongs to its
 # finger. Perimeters hold the gate edge, as the kit's models expect.
 proc ::ossamux::netlist::diffusion {sizes type} {
+    variable inner_strip
+    variable end_strip
     lassign [Row $sizes $type] fingers nets
-    set inner 0.28
-    set end 0.285
+    set inner $inner_strip
+    set end $end_strip
     set count [llength $fingers]
     set groups [dict create]
     foreach group {main dummy edge} width [list \
@@ -147,6 +153,14 @@ proc ::ossamux::netlist::Inverter {sizes stage in out} {
     return [list \
         [Device xn_$out n $out $in vss vss $wn $l $n] \
         [Device xp_$out p $out $in vdd vdd $wp $l $n]]
+}
+
+# Source and drain of a finger with inner strips on both sides
+proc ::ossamux::netlist::inner_finger {width} {
+    variable inner_strip
+    set area [expr {$inner_strip * $width / 2.0}]
+    set perimeter [expr {$width + $inner_strip}]
+    return [dict create ad $area as $area pd $perimeter ps $perimeter]
 }
 
 # ----------------------------------------------------------------------------

@@ -371,7 +371,6 @@ proc ::ossamux::sizing::Bench {corner candidates} {
 # each. The mismatch takes each gate's Ron slope from the run and each
 # device's threshold sigma from the kit's coefficients.
 proc ::ossamux::sizing::sweep {folder candidates {workers 0}} {
-    variable mid_level
     set jobs {}
     set corners [ossamux::models::corners locked]
     foreach corner $corners {
@@ -397,7 +396,10 @@ proc ::ossamux::sizing::sweep {folder candidates {workers 0}} {
                 return -code error "sizing at $corner: $name printed [llength $values] times"
             }
         }
-        set vectors [lmap k [lsort -integer [Indices $count]] {set k r_$k}]
+        set vectors {}
+        for {set k 0} {$k < $count} {incr k} {
+            lappend vectors r_$k
+        }
         set path [file join [file dirname [dict get $result log]] sizing_${corner}_ron.txt]
         set curves [ossamux::ngspice::columns $path $vectors]
 
@@ -444,14 +446,6 @@ proc ::ossamux::sizing::sweep {folder candidates {workers 0}} {
         }
     }
     return $figures
-}
-
-proc ::ossamux::sizing::Indices {count} {
-    set result {}
-    for {set k 0} {$k < $count} {incr k} {
-        lappend result $k
-    }
-    return $result
 }
 
 # Sigma of the Ron difference of two channels, percent, from the slopes of
