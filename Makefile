@@ -14,7 +14,8 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 GDS      := build/gds/plain_driver.gds build/gds/plain_channel.gds
 
 .PHONY: all netlists gds extract skew check-loader mc-speed fit size check-equations \
-	rebuilt-sizing check-mult check-bodies overlap bulk-runs test unit signoff clean
+	rebuilt-sizing check-mult check-bodies overlap sampled check-mismatch \
+	charge release-study size-bulk bulk-runs test unit signoff clean
 
 all: netlists gds skew
 
@@ -84,6 +85,12 @@ rebuilt-sizing:
 	tclsh bin/ossamux fit build/fit/fit_table.txt -out build/fit/runs
 	tclsh bin/ossamux size -write build/sizing/sizes.txt -report build/sizing/sizing.rst
 
+# the sizing sweep with both bodies tied to the input, on the bulk-switched
+# channel: kept sizes into build/sizing_bulk/sizes.txt and the generated
+# report doc/reports/sizing_bulk.rst
+size-bulk:
+	tclsh bin/ossamux size -body input
+
 # ----------------------------------------------------------------------------
 # Bulk-switched channel on the schematic
 # ----------------------------------------------------------------------------
@@ -96,6 +103,25 @@ check-bodies: netlists
 
 overlap: netlists
 	tclsh bin/ossamux overlap
+
+# held gain of a 100 MHz sine at ss_hot and ss_cold, with its hand check
+sampled: netlists
+	tclsh bin/ossamux sampled
+
+# the mismatch bench through the tool's Monte Carlo, against the sigma of
+# the last sign-off run
+check-mismatch: netlists
+	tclsh bin/ossamux check-mismatch
+
+# hand charge balance of the pedestal at tt and 0.9 V against copies of
+# the netlist, into build/charge
+charge:
+	tclsh bin/ossamux charge
+
+# release offset, pfet side ratio and dummy share against the pedestal over
+# the input range and the held gain, into build/release
+release-study:
+	tclsh benches/release_study.tcl
 
 # ron, bandwidth and pedestal of the bulk-switched and the plain gate at
 # tt, ss_hot and ss_cold, into build/bulk/figures.txt

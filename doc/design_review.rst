@@ -35,7 +35,7 @@ The findings of the first review are listed in the following table, most serious
      - An nfet of 24 um² at L 0.18 gave a 40-sample sigma of 1.61 %, over the 1.5 % limit, and a 40-sample sigma has an 11 % standard error.
      - high
      - The nfet starts at 160/0.25, and the design target is 1.2 % true sigma, confirmed by 500 samples.
-     - The sizing sweep, which holds the Pelgrom estimate of the channel difference to 1.2 % at tt and kept nfet 180/0.25 in 36 fingers at 1.16 % (existing, Switch Sizing, section 4). ``make check-equations`` runs 200 tt_mm samples of two tg_switch cells of the sizes file, whose fingers carry the kit's mult beside m, and reads 1.25 % against the equations' 1.16 % (existing). The ron_mismatch row and the 500-sample run (to come).
+     - The sizing sweep, which holds the Pelgrom estimate of the channel difference to 1.2 % at tt and kept nfet 180/0.25 in 36 fingers at 1.16 % (existing, Switch Sizing, section 4). ``make check-equations`` runs 200 tt_mm samples of two tg_switch cells of the sizes file, whose fingers carry the kit's mult beside m, and reads 1.25 % against the equations' 1.16 % (existing). The ron_mismatch row on the mux8 schematic over 40 tt_mm samples, and ``make check-mismatch``, which holds the tool's own Monte Carlo to sign-off's sigma (existing, Bulk Switching, section 5). The 500-sample run (to come).
    * - 4
      - At the drawn finger width the nfet at L 0.18 leaks 11 to 21 pA/um, so the width that mismatch needs leaks 2.6 to 5.9 nA.
      - high
@@ -110,12 +110,12 @@ The changes that answer cases 9 and 10 went to one more reviewer, who had only t
      - The Ron budget was worked against 1 pF, while out carries 4.9 to 5.7 pF, so Ron can pass its row while the bandwidth fails.
      - high
      - The bandwidth budget takes the capacitor, seven off channels with their dummies at each input level and the selected channel.
-     - sizing sweep (to come).
+     - The sizing sweep with the bodies tied, which runs each candidate's whole ossamux for its bandwidth (existing, Bulk-Switched Switch Sizing, section 3).
    * - 13
      - The least bandwidth lies in a notch at 1.01 to 1.03 V. A 0.1 V step reads 8 % high, and at ss and 85 C it reads 96.6 MHz against a true 95.2 MHz.
      - medium
      - The bench steps the input by 10 mV or less near the Ron peak, reports the level of the least figure, and a test shifts the grid.
-     - bandwidth bench (to come).
+     - ``benches/bandwidth.sp`` with its tests in ``tests/benches.test`` (existing).
    * - 14
      - At ss and -40 C the Ron peaks at 6.6 kOhm and the bandwidth falls to 5.6 MHz.
      - medium
@@ -125,12 +125,12 @@ The changes that answer cases 9 and 10 went to one more reviewer, who had only t
      - The schematic netlists carry no diffusion areas and perimeters, so schematic runs leave out the junction capacitance and read optimistic (40.8 against 35.2 MHz at ss and 27 C).
      - medium
      - Schematic figures are marked as optimistic, and every row is judged on the extracted netlists. The sizing sweep must add the diffusion geometry of each finger.
-     - sizing sweep (to come). Sign-off benches run on the extracted netlists (existing).
+     - The sizing sweeps of the plain and the bulk-switched gate, whose netlists carry the drawn diffusion of each finger (existing). Sign-off benches run on the extracted netlists (existing).
    * - 16
      - A failed AC measurement at low input levels, where the bandwidth passes 400 MHz, would leave no crossing. The 70 Ohm resistor reads 80 Ohm at high resistance.
      - low
      - The AC sweep runs to 10 GHz and a missing crossing fails the run. The series resistor is a res_high_po in the bench.
-     - bandwidth bench (to come).
+     - ``benches/bandwidth.sp``, whose pad cell holds the res_high_po resistor (existing).
    * - 17
      - A 21.6 um square MIM gives 0.946 pF at nominal, not 1 pF.
      - low
@@ -169,8 +169,8 @@ Cases 9 and 11 were answered by a change of topology, the bulk-switched channel 
    * - B1
      - With the bodies released 3 ns before the main devices turn off, the selected channel tracks as a plain gate for the last 3 ns. A 100 MHz sine of 50 mV near 1.0 V was sampled with a gain of 0.70 at ss and 27 C, against 0.905 with the release on the gate edge, while the AC bench still read 206 MHz.
      - high
-     - The bodies go to the rails one stage after the main devices turn off. The dummies sit in wells of their own on the rails, and the main pfet's input-side strips are drawn twice as wide as its out-side strips (``pfet_out_ratio`` 0.5), so that the two well steps couple onto out through junctions of about equal size.
-     - ``tests/netlist.test`` (netlist-body-phases, netlist-bulk-bodies, netlist-bulk-pfet-sides) and the phase-skew run, which fails when a body phase does not trail its gate phase (existing). The pedestal row at tt on the schematic (existing). The sampled bench at ss_hot and ss_cold and the release-offset study (to come, plan:bench:sampled and plan:run:release_offset).
+     - The bodies go to the rails one stage after the main devices turn off. The dummies sit in wells of their own on the rails, and the main pfet's input-side strips are drawn twice as wide as its out-side strips (``pfet_out_ratio`` 0.5), so that the two well steps couple onto out through junctions of about equal size. The release-offset study later set the ratio to 1 and the dummies to 0.45 of the main devices (section 7).
+     - ``tests/netlist.test`` (netlist-body-phases, netlist-bulk-bodies, netlist-bulk-pfet-sides) and the phase-skew run, which fails when a body phase does not trail its gate phase (existing). The pedestal row at tt on the schematic (existing). ``make sampled``, which holds the held gain at ss_hot and ss_cold to 0.707, and the release-offset study (existing, Bulk Switching, sections 4 and 6).
    * - B2
      - The old channel turned off at least 3 ns after its select fell, while the new channel turned on as soon as its select rose. With the pins at 1.6 and 0.2 V, 6.8 pC flowed between two inputs at ff and 85 C, and up to 18.6 pC at ss and 27 C.
      - high
@@ -215,7 +215,7 @@ The bulk-switched schematic as first written (cells, sizes, benches and the faul
      - The well steps at release did not cancel on the reviewer's netlists: 2.4 mV at tt and 0.9 V with the body phases switching against 0.16 mV with the bodies held on the input, 3.8 mV at 0.3 V and 4.1 mV at the sf corner.
      - medium
      - The out-side ratio of the pfet junction is to be set from the simulated pedestal over the input range, not from drawn areas, in the release-offset study, and checked again after extraction.
-     - The pedestal row at tt on the schematic (existing). The release-offset study with the pedestal from 0.1 to 1.7 V (to come, plan:run:release_offset).
+     - The pedestal row at tt on the schematic (existing). The release-offset study with the pedestal from 0.1 to 1.7 V, which found the ratio of little weight and set it to 1 (existing, Bulk Switching, section 4). The pedestal on the extracted layout (to come).
    * - B8
      - An ESD event into an unpowered block finds the switched wells floating behind body switches that are off, and the input-side junctions of the main devices open into those wells rather than into rail wells. No port names the deep n-well tie, and no rail clamp is named (hand estimate, not run).
      - medium
@@ -231,3 +231,42 @@ The bulk-switched schematic as first written (cells, sizes, benches and the faul
      - low
      - Not borne out by the benches here, which carry the seven off channels, the pad cell and the kit's high-resistance and high-capacitance corner. See the Bulk Switching report for the plain gate's least bandwidth at ss_cold (27 C).
      - ``make bulk-runs`` (existing).
+
+7 Review of the release-offset study
+====================================
+
+The point that the release-offset study chose (Bulk Switching, section 4) undoes the side ratio that finding B1 had set and first moved the main pfet to 130 um in 26 fingers. That change went to one more reviewer, who had only the requirements, a description of the change and the study's table. The reviewer ran decks of its own on the kit's models, with its own driver, well and pad models, and quoted differences between points rather than absolute figures. Its findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The point proposed was not the point simulated. The study ran the pfet of 125 um in 25 fingers, and 130 um in 26 fingers puts two more strips on out, which moved the pedestal by +2.1 mV at 0.9 V and by +2.7 mV at 0.1 V on the reviewer's decks.
+     - medium
+     - The pfet stays at 125 um in 25 fingers, and the final run of the study holds the chosen point exactly as the sizes file gives it.
+     - ``make release-study`` (existing, Bulk Switching, section 4).
+   * - R2
+     - The reason given for an even finger count was false. After 25 main fingers the last strip lies on in, and the edge finger beyond it can sit on in at both sides, with no device between in and out.
+     - low
+     - The netlist writer gives each edge finger the net of its inner strip, so after an odd count that finger is written as xp_edge_in with both sides on in.
+     - ``tests/netlist.test`` (netlist-bulk-edge-odd, netlist-nets-edges) (existing).
+   * - R3
+     - A pfet dummy of 0.4 of the main device was no whole finger plan, and each pfet dummy finger moves the pedestal at 1.7 V by about 1 mV.
+     - low
+     - Every point of the study is a whole finger plan, and the sizes file holds the chosen one exactly as the study ran it, 36 um in 8 fingers (nfet) and 56.25 um in 10 fingers (pfet).
+     - ``make release-study`` and ``tests/release.test`` (release-variant-rows, release-variant-off-grid) (existing).
+   * - R4
+     - One written reason said that the gates close before the wells move at turn-on, which can be read as the wrong edge.
+     - low
+     - The reports say that at turn-on the main devices turn on before the wells are tied to the input.
+     - Bulk Switching, section 4 (existing).
+
+The reviewer also worked cases that held. At the proposed geometry the pedestal at 0.9 V moved from its tt value by +0.75 mV at ss_hot, -1.03 mV at ss_cold, +2.76 mV at ff_hot, +2.05 mV at sf and -1.84 mV at fs, so every corner stays inside 5 mV, with the least margin at fs (about 1.4 mV, by hand). The range ends were flatter than with half-size dummies at every corner. The least bandwidth at ss_cold rose from 181 to 197 MHz, the off leakage at ff_hot fell from 0.476 to 0.467 nA, and the gate energy of one select change fell from 2.07 to 1.98 pJ by hand, which still misses the 1 pJ stretch row. An added 2 fF from en to out moved the pedestal at 0.9 V by -1.18 mV, so about 5 fF of gate-to-out coupling that the layout leaves uncompensated would take the pedestal from -1.8 mV to the 5 mV row. That case stands as plan:case:pedestal_coupling until the pedestal row is met on the extracted layout.
+
+The study was run again after the review with the edge finger on in, which moved the pedestal at 0.9 V by about -1 mV at every point. The share of 0.4 then read -2.95 mV at 0.9 V, so the point was taken by a written rule instead: the least worst pedestal over the range among the points that keep the pedestal at 0.9 V within half of the row. That rule picks a share of 0.45, at -1.87 mV (Bulk Switching, section 4).

@@ -42,6 +42,11 @@ test cli-mc-repeat {two mc runs of the same seeds print the same figures} -body 
     expr {[lindex [split $first \n] 1] eq [lindex [split $second \n] 1]}
 } -result 1
 
+test cli-mc-commas {mc takes figure names split by commas, as bench does} -body {
+    ossamux mc $bench -figures ohms,absent -library $library -samples 2 -workers 1 \
+        -out [file join $scratch commas]
+} -match glob -result {1 {ossamux: *figure absent is missing in sample 1}}
+
 test cli-mc-no-bench {mc without a bench prints the usage} -body {
     lindex [ossamux mc -figures ohms] 0
 } -result 2

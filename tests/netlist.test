@@ -103,6 +103,47 @@ test netlist-body-phases {each body phase is one inverter after the opposite gat
     }
 } -result {{ben en_b} {ben en_b} {ben_b en} {ben_b en}}
 
+# The sizes_small.txt copy with another release offset
+proc offset_sizes {offset} {
+    global cases scratch
+    set handle [open [file join $cases sizes_small.txt] r]
+    set text [read $handle]
+    close $handle
+    regsub -line {^body_release_offset\s+\S+} $text "body_release_offset $offset" text
+    set path [file join $scratch sizes_offset_$offset.txt]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+test netlist-body-release-offsets {the body phases move to earlier driver nodes for offsets 0 and -1} -body {
+    set result {}
+    foreach offset {0 -1} {
+        set folder [file join $scratch offset_$offset]
+        ossamux::netlist::write [offset_sizes $offset] $folder
+        set path [file join $folder gate_driver.spice]
+        lappend result [lmap name {xn_ben xp_ben_b} {lrange [nodes $path gate_driver $name] 0 1}]
+    }
+    set result
+} -result {{{ben buf2} {ben_b inv2}} {{ben inv1} {ben_b pass}}}
+
+test netlist-bulk-edge-odd {after an odd count of main fingers the edge finger sits on in at both sides} -body {
+    ossamux::netlist::write [file join $cases sizes_small.txt] $scratch
+    set path [file join $scratch tg_switch.spice]
+    set found [devices $path tg_switch]
+    list [nodes $path tg_switch xp_edge] [nodes $path tg_switch xp_edge_in] \
+        [lindex [dict get $found p_edge] 2] [lindex [dict get $found p_edge_in] 2] \
+        [nodes $path tg_switch xn_edge] [lindex [dict get $found n_edge] 2] \
+        [dict exists $found n_edge_in]
+} -result {{out vdd out pbody} {in vdd in pbody} 1 1 {out vss out nbody} 2 0}
+
+test netlist-nets-edges {strip nets of rows with odd and even main counts} -body {
+    list [ossamux::netlist::Nets {edge main main main edge}] \
+        [ossamux::netlist::Nets {edge main main edge}] \
+        [ossamux::netlist::Nets {edge main main dummy edge}]
+} -result {{out out in out in in} {out out in out out} {out out in out out out}}
+
 test netlist-ports {port order of each cell} -body {
     ossamux::netlist::write [file join $cases sizes_small.txt] $scratch
     set eight {0 1 2 3 4 5 6 7}

@@ -163,26 +163,26 @@ test overlap-hand-garbled {a garbled pad resistance fails} -body {
 # ----------------------------------------------------------------------------
 
 test overlap-compare-inside {ratios just inside 25 % pass} -body {
-    list [dict get [ossamux::overlap::compare 3.755 5.0 0.25] verdict] \
-        [dict get [ossamux::overlap::compare 6.245 5.0 0.25] verdict]
+    list [dict get [ossamux::bench::compare 3.755 5.0 0.25] verdict] \
+        [dict get [ossamux::bench::compare 6.245 5.0 0.25] verdict]
 } -result {pass pass}
 
 test overlap-compare-outside {ratios just outside 25 % fail} -body {
-    list [dict get [ossamux::overlap::compare 3.745 5.0 0.25] verdict] \
-        [dict get [ossamux::overlap::compare 6.255 5.0 0.25] verdict]
+    list [dict get [ossamux::bench::compare 3.745 5.0 0.25] verdict] \
+        [dict get [ossamux::bench::compare 6.255 5.0 0.25] verdict]
 } -result {FAIL FAIL}
 
 test overlap-compare-factor {a factor of 2 either way fails} -body {
-    list [dict get [ossamux::overlap::compare 2.5 5.0 0.25] verdict] \
-        [dict get [ossamux::overlap::compare 10.0 5.0 0.25] verdict]
+    list [dict get [ossamux::bench::compare 2.5 5.0 0.25] verdict] \
+        [dict get [ossamux::bench::compare 10.0 5.0 0.25] verdict]
 } -result {FAIL FAIL}
 
 test overlap-compare-sign {a charge of the wrong sign fails} -body {
-    dict get [ossamux::overlap::compare -4.674 4.674 0.25] verdict
+    dict get [ossamux::bench::compare -4.674 4.674 0.25] verdict
 } -result FAIL
 
 test overlap-compare-garbled {a measured charge that is not a number fails} -body {
-    ossamux::overlap::compare -nan 4.674 0.25
+    ossamux::bench::compare -nan 4.674 0.25
 } -returnCodes error -result {measured '-nan' is not a number}
 
 # ----------------------------------------------------------------------------

@@ -6,7 +6,7 @@ package require ossamux::deck
 package require ossamux::ngspice
 
 namespace eval ::ossamux::bench {
-    namespace export run values
+    namespace export run values compare
 }
 
 # Runs one bench at each corner on the given netlists, one job a corner,
@@ -77,6 +77,25 @@ proc ::ossamux::bench::values {found names} {
         dict set values $name $value
     }
     return $values
+}
+
+# Measured figure against a hand value, as their ratio. Both must be
+# numbers, the hand value not 0 and the tolerance between 0 and 1.
+proc ::ossamux::bench::compare {measured expected tolerance} {
+    foreach {name value} [list measured $measured hand $expected tolerance $tolerance] {
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            return -code error "$name '$value' is not a number"
+        }
+    }
+    if {$expected == 0} {
+        return -code error "the hand value is 0"
+    }
+    if {$tolerance <= 0 || $tolerance >= 1} {
+        return -code error "tolerance $tolerance must lie between 0 and 1"
+    }
+    set ratio [expr {double($measured) / $expected}]
+    set verdict [expr {abs($ratio - 1.0) <= $tolerance ? "pass" : "FAIL"}]
+    return [dict create ratio $ratio verdict $verdict]
 }
 
 package provide ossamux::bench 0.1

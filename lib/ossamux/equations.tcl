@@ -8,7 +8,7 @@ package require ossamux::pelgrom
 namespace eval ::ossamux::equations {
     namespace export read_table params threshold conductance ron ron_switch curve \
         greatest least charge injection mismatch finger_sigma load leakage \
-        device_leakage bandwidth
+        device_leakage tied_leakage bandwidth junction_step well_step
 
     variable devices {nfet_01v8 pfet_01v8}
 
@@ -399,12 +399,145 @@ proc ::ossamux::equations::device_leakage {table corner device w} {
     return [greatest $pairs]
 }
 
+# Current into the input pin of an off bulk-switched channel, whose body
+# ties touch the pin beside the main devices. A tie leaks only while the
+# pin stands at the rail opposite its well's: the nfet tie with the pin at
+# vdd and the pfet tie with the pin at vss. A width of 0 leaves a device
+# out, so one side's share is had with the other side's widths at 0.
+proc ::ossamux::equations::tied_leakage {table corner wn wp tie_n tie_p} {
+    set pairs {}
+    foreach {case column} {low leak_low_pa_um high leak_high_pa_um} {
+        set current 0.0
+        foreach device {nfet_01v8 pfet_01v8} w [list $wn $wp] tie [list $tie_n $tie_p] \
+                tie_case {high low} {
+            set params [params $table $corner $device]
+            if {$case eq $tie_case} {
+                set w [expr {$w + $tie}]
+            }
+            set current [expr {$current + [dict get $params $column] * 1e-12 * $w}]
+        }
+        lappend pairs $case [expr {abs($current)}]
+    }
+    return [greatest $pairs]
+}
+
 # First-order bandwidth of a resistance into a capacitance, in Hz
 proc ::ossamux::equations::bandwidth {resistance capacitance} {
     if {$resistance <= 0 || $capacitance <= 0} {
         return -code error "bandwidth needs a resistance and a capacitance above 0"
     }
     return [expr {1.0 / (2.0 * acos(-1) * $resistance * $capacitance)}]
+}
+
+# ----------------------------------------------------------------------------
+# Well steps
+# ----------------------------------------------------------------------------
+
+# Charge that a junction takes up while its reverse bias moves from one
+# level to another, in C. The capacitance follows the kit's depletion law
+# c = c0 / (1 + v / pb)^m, scaled to pass through c_fit at bias_fit.
+proc ::ossamux::equations::junction_step {c_fit bias_fit from to grading potential} {
+    foreach {name value} [list capacitance $c_fit bias $bias_fit from $from to $to \
+            grading $grading potential $potential] {
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            return -code error "junction $name '$value' is not a number"
+        }
+    }
+    if {$c_fit < 0} {
+        return -code error "junction capacitance $c_fit must not be below 0"
+    }
+    if {$grading < 0 || $grading >= 1} {
+        return -code error "grading $grading must lie from 0 up to 1"
+    }
+    if {$potential <= 0} {
+        return -code error "built-in potential $potential must be above 0"
+    }
+    foreach bias [list $bias_fit $from $to] {
+        if {$bias < 0} {
+            return -code error "the law holds for reverse bias only, not $bias V"
+        }
+    }
+    set zero [expr {$c_fit * pow(1.0 + $bias_fit / $potential, $grading)}]
+    set power [expr {1.0 - $grading}]
+    return [expr {$zero * $potential / $power
+        * (pow(1.0 + $to / $potential, $power) - pow(1.0 + $from / $potential, $power))}]
+}
+
+# Charge onto out when the switched well of one main device leaves the
+# input for its rail, in C, by area, side and gate edge. The nfet's p-well
+# falls to vss and the pfet's n-well rises to vdd, so the reverse bias of
+# the out-side junctions grows from 0 to vin or to vdd - vin. geometry holds
+# the main and edge rows as load takes them, and gradings holds the kit's
+# grading and built-in potential for area, side and gate.
+#
+# The fit reads the junctions at mid-rail. It gives no gate-edge junction of
+# its own, so cedge less cov is used, which holds the gate-edge junction and
+# the bias dependence of the overlap between the two runs.
+proc ::ossamux::equations::well_step {table corner device geometry vin gradings} {
+    set params [params $table $corner $device]
+    set vdd [dict get [ossamux::models::corner $corner] vdd]
+    if {![string is double -strict $vin] || $vin < 0 || $vin > $vdd} {
+        return -code error "input level '$vin' is not a level from 0 to $vdd V"
+    }
+    if {[string match nfet* $device]} {
+        set sign -1.0
+        set bias $vin
+    } else {
+        set sign 1.0
+        set bias [expr {$vdd - $vin}]
+    }
+
+    set units [dict create \
+        area [expr {[dict get $params cj_ff_um2] * 1e-15}] \
+        side [expr {[dict get $params cjsw_ff_um] * 1e-15}] \
+        gate [expr {([dict get $params cedge_ff_um] - [dict get $params cov_ff_um]) * 1e-15}]]
+    if {[dict get $units gate] <= 0} {
+        return -code error "$device: cedge is not above cov, so no gate-edge junction is left"
+    }
+
+    # out-side extent of the fingers in the switched well
+    set extents [dict create area 0.0 side 0.0 gate 0.0]
+    foreach group {main edge} {
+        if {![dict exists $geometry $group]} {
+            return -code error "geometry has no $group row"
+        }
+        set row [dict get $geometry $group]
+        foreach key {count width area perimeter sides} {
+            if {![dict exists $row $key]} {
+                return -code error "geometry $group has no $key"
+            }
+            if {![string is double -strict [dict get $row $key]]} {
+                return -code error "geometry $group $key is not a number: '[dict get $row $key]'"
+            }
+        }
+        set count [dict get $row count]
+        if {$count == 0} {
+            continue
+        }
+        set edge [expr {[dict get $row sides] * [dict get $row width]}]
+        set perimeter [dict get $row perimeter]
+        if {$perimeter < $edge} {
+            return -code error "geometry $group: perimeter $perimeter is shorter than its gate edge $edge"
+        }
+        dict set extents area [expr {[dict get $extents area] + $count * [dict get $row area]}]
+        dict set extents side [expr {[dict get $extents side] + $count * ($perimeter - $edge)}]
+        dict set extents gate [expr {[dict get $extents gate] + $count * $edge}]
+    }
+
+    set result [dict create]
+    set total 0.0
+    dict for {part extent} $extents {
+        if {![dict exists $gradings $part] || [llength [dict get $gradings $part]] != 2} {
+            return -code error "gradings need a grading and a potential for $part"
+        }
+        lassign [dict get $gradings $part] grading potential
+        set q [expr {$sign * [junction_step [expr {[dict get $units $part] * $extent}] \
+            [expr {$vdd / 2.0}] 0.0 $bias $grading $potential]}]
+        dict set result $part $q
+        set total [expr {$total + $q}]
+    }
+    dict set result total $total
+    return $result
 }
 
 package provide ossamux::equations 0.1

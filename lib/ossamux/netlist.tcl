@@ -12,6 +12,14 @@ namespace eval ::ossamux::netlist {
     # source-drain strips as layout draws them, um
     variable inner_strip 0.28
     variable end_strip   0.285
+
+    # driver nodes of the body phases by release offset in stages
+    # offset  ben   ben_b  comment
+    variable body_taps {
+        1   {en_b  en    "one inverter after the opposite gate phase"}
+        0   {buf2  inv2  "one inverter beside each gate phase's output stage"}
+        -1  {inv1  pass  "one inverter on the first stage, a stage ahead of the gate phases"}
+    }
 }
 
 # Cells written to cells/. The plain_ cells are the plain transmission gate
@@ -63,15 +71,26 @@ proc ::ossamux::netlist::Row {sizes type} {
     return [list $fingers [Nets $fingers]]
 }
 
-# Strip nets of a row that starts on out, main fingers alternating in and out
+# Strip nets of a row that starts on out, main fingers alternating in and
+# out. An edge finger's outer strip takes the net of its inner strip, so
+# that after an odd count of main fingers the edge finger sits on in at
+# both sides rather than between in and out.
 proc ::ossamux::netlist::Nets {fingers} {
     set nets [list out]
     set side out
     foreach finger $fingers {
-        if {$finger eq "main"} {
-            set side [expr {$side eq "out" ? "in" : "out"}]
+        switch -- $finger {
+            main {
+                set side [expr {$side eq "out" ? "in" : "out"}]
+                lappend nets $side
+            }
+            edge {
+                lappend nets [lindex $nets end]
+            }
+            default {
+                lappend nets out
+            }
         }
-        lappend nets [expr {$finger eq "main" ? $side : "out"}]
     }
     return $nets
 }
@@ -168,9 +187,19 @@ proc ::ossamux::netlist::diffusion {sizes type} {
 proc ::ossamux::netlist::bulk_diffusion {sizes type} {
     set edge  [lrepeat [dict get $sizes edge_fingers] edge]
     set fingers [concat $edge [lrepeat [dict get $sizes bulk_${type}fet_fingers] main] $edge]
+    set nets [Nets $fingers]
     set main [ossamux::sizes::finger $sizes bulk_${type}fet_w bulk_${type}fet_fingers]
     set ratio [expr {$type eq "p" ? [dict get $sizes pfet_out_ratio] : 1.0}]
-    set result [Strips [dict create main $main edge $main] $fingers [Nets $fingers] $ratio]
+
+    # edge fingers on in form a group of their own
+    set index 0
+    foreach finger $fingers {
+        if {$finger eq "edge" && [lindex $nets $index] eq "in"} {
+            lset fingers $index edge_in
+        }
+        incr index
+    }
+    set result [Strips [dict create main $main edge $main edge_in $main] $fingers $nets $ratio]
 
     set count [dict get $sizes bulk_${type}fet_dummy_fingers]
     set fingers [lrepeat $count dummy]
@@ -245,10 +274,15 @@ proc ::ossamux::netlist::tg_switch {sizes {name tg_switch}} {
 
     if {[dict get $sizes edge_fingers] > 0} {
         lappend lines "* edge fingers, held off"
-        lappend lines [Device xn_edge n out vss out nbody $wn $l \
-            [dict get $n edge count] [dict get $n edge]]
-        lappend lines [Device xp_edge p out vdd out pbody $wp $l \
-            [dict get $p edge count] [dict get $p edge]]
+        foreach type {n p} gate {vss vdd} body {nbody pbody} row [list $n $p] \
+                w [list $wn $wp] {
+            foreach group {edge edge_in} net {out in} {
+                if {[dict get $row $group count] > 0} {
+                    lappend lines [Device x${type}_$group $type $net $gate $net $body $w $l \
+                        [dict get $row $group count] [dict get $row $group]]
+                }
+            }
+        }
     }
 
     # The rail ties sit in wells on their rails. In the switched well their
@@ -268,15 +302,20 @@ proc ::ossamux::netlist::tg_switch {sizes {name tg_switch}} {
     return [join $lines \n]
 }
 
-# Both gate phases leave through the same two output stages, and each body
-# phase is the opposite gate phase through one more inverter, so it trails
-# its gate phase by one stage at both edges.
+# Both gate phases leave through the same two output stages. Each body
+# phase is one inverter whose edge lies body_release_offset stages after
+# its gate phase's edge, at both edges: driven by the opposite gate phase
+# for 1, by the gate phase's own input node for 0, and by the first stage
+# of the other path for -1.
 proc ::ossamux::netlist::gate_driver {sizes {name gate_driver}} {
+    variable body_taps
+    set offset [dict get $sizes body_release_offset]
+    lassign [dict get $body_taps $offset] ben_from ben_b_from label
     set lines [list ".subckt $name sel en en_b ben ben_b vdd vss"]
     lappend lines {*}[Phases $sizes]
-    lappend lines "* body phases: one inverter after the opposite gate phase"
-    lappend lines {*}[Inverter $sizes body en_b ben]
-    lappend lines {*}[Inverter $sizes body en ben_b]
+    lappend lines "* body phases: $label"
+    lappend lines {*}[Inverter $sizes body $ben_from ben]
+    lappend lines {*}[Inverter $sizes body $ben_b_from ben_b]
     lappend lines ".ends $name"
     return [join $lines \n]
 }

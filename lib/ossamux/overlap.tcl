@@ -7,7 +7,7 @@ package require ossamux::equations
 package require ossamux::sizes
 
 namespace eval ::ossamux::overlap {
-    namespace export figures greater judge hand switch_ron compare run
+    namespace export figures greater judge hand switch_ron run
 
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 
@@ -177,24 +177,6 @@ proc ::ossamux::overlap::switch_ron {table corner sizes level} {
         [dict get $sizes switch_l] input]
 }
 
-# Measured charge against the hand value
-proc ::ossamux::overlap::compare {measured expected tolerance} {
-    foreach {name value} [list measured $measured hand $expected tolerance $tolerance] {
-        if {![Number $value]} {
-            return -code error "$name '$value' is not a number"
-        }
-    }
-    if {$expected == 0} {
-        return -code error "the hand charge is 0"
-    }
-    if {$tolerance <= 0 || $tolerance >= 1} {
-        return -code error "tolerance $tolerance must lie between 0 and 1"
-    }
-    set ratio [expr {double($measured) / $expected}]
-    set verdict [expr {abs($ratio - 1.0) <= $tolerance ? "pass" : "FAIL"}]
-    return [dict create ratio $ratio verdict $verdict]
-}
-
 # ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
@@ -328,7 +310,7 @@ proc ::ossamux::overlap::run {folder args} {
     set pad [dict get $values pad_ohm]
     set check [hand $old $new $pad [expr {-1e-9 * $gap}] \
         [list [namespace current]::switch_ron $table $corner $sizes]]
-    set outcome [compare $measured [dict get $check charge_pc] $tolerance]
+    set outcome [ossamux::bench::compare $measured [dict get $check charge_pc] $tolerance]
     set check [dict merge $check $outcome [dict create old $old new $new pad $pad \
         overlap [expr {-1e-9 * $gap}] measured $measured tolerance $tolerance]]
     if {[dict get $outcome verdict] ne "pass"} {

@@ -19,3 +19,7 @@ package ifneeded ossamux::eqcheck      0.1 [list source [file join $dir eqcheck.
 package ifneeded ossamux::bench        0.1 [list source [file join $dir bench.tcl]]
 package ifneeded ossamux::bodycheck    0.1 [list source [file join $dir bodycheck.tcl]]
 package ifneeded ossamux::overlap      0.1 [list source [file join $dir overlap.tcl]]
+package ifneeded ossamux::sampled      0.1 [list source [file join $dir sampled.tcl]]
+package ifneeded ossamux::charge       0.1 [list source [file join $dir charge.tcl]]
+package ifneeded ossamux::mismatch     0.1 [list source [file join $dir mismatch.tcl]]
+package ifneeded ossamux::release      0.1 [list source [file join $dir release.tcl]]

@@ -45,6 +45,7 @@ namespace eval ::ossamux::sizes {
         body_wn             width   0.42    20
         body_wp             width   0.42    20
         body_fingers        count   1       4
+        body_release_offset stages  -1      1
         pad_res_w           width   0.35    6
         pad_res_l           length  0.5     50
         pad_res_strips      count   1       40
@@ -112,7 +113,7 @@ proc ::ossamux::sizes::load {path} {
         if {![string is double -strict $value]} {
             return -code error "$path: size '$key' is not a number: '$value'"
         }
-        if {$kind eq "count" && ![string is integer -strict $value]} {
+        if {$kind in {count stages} && ![string is integer -strict $value]} {
             return -code error "$path: size '$key' must be a whole number: '$value'"
         }
         if {$value < $least || $value > $greatest} {

@@ -4,7 +4,7 @@ Ossamux is the analog input path of the SKY130 sensor chips and the Tcl tool tha
 
 ## 1 Status
 
-The bulk-switched channel (tg_switch with its body switches, and gate_driver with its trailing body phases), the pad cell, the eight-channel mux and the top cell exist as schematics, and sign-off holds them to the Ron, bandwidth and pedestal rows through the benches in `benches/`. The layouts still draw the plain transmission gate as plain_switch, plain_driver and the guard ring segments, tiled into plain_channel. The tool's model loader, deck writer, ngspice runner and fixed-seed Monte Carlo are built, with the loader check, and so are the hand equations, their fitted parameters and the sizing sweep that sets the plain gate's switch rows of `cells/sizes.txt`. Every open item stands in `signoff/pending`, which `make test` prints.
+The bulk-switched channel (tg_switch with its body switches, and gate_driver with its trailing body phases), the pad cell, the eight-channel mux and the top cell exist as schematics, and sign-off holds them to the Ron, mismatch, bandwidth and pedestal rows through the benches in `benches/`. The release offset of the body phases, the pfet's side ratio and the dummy share were set by the release-offset study (Bulk Switching, section 4). The layouts still draw the plain transmission gate as plain_switch, plain_driver and the guard ring segments, tiled into plain_channel. The tool's model loader, deck writer, ngspice runner and fixed-seed Monte Carlo are built, with the loader check, and so are the hand equations, their fitted parameters and the sizing sweep that sets the plain gate's switch rows of `cells/sizes.txt`. Every open item stands in `signoff/pending`, which `make test` prints.
 
 ## 2 Commands
 
@@ -13,7 +13,7 @@ The two commands for a new machine are given in the following table.
 | Command     | Action                                                                                       |
 |-------------|----------------------------------------------------------------------------------------------|
 | `make`      | writes the netlists, builds every layout into `build/`, extracts them and runs the phase-skew characterisation |
-| `make test` | builds every layout and netlist from source, runs the unit tests and `signoff run signoff/ossamux.toml`, prints `signoff/pending` and ends on a line 'N passed, N failed' |
+| `make test` | builds every layout and netlist from source, runs the unit tests, the own checks and `signoff run signoff/ossamux.toml`, holds the tool's Monte Carlo to sign-off's mismatch sigma, prints `signoff/pending` and ends on a line 'N passed, N failed' |
 
 `.ci/run` installs the Debian packages the project uses and calls `make test`.
 
@@ -32,6 +32,11 @@ Further commands are given in the following table.
 | `make bulk-runs`                             | the ron, bandwidth, pedestal and overlap benches on the bulk-switched and the plain gate at tt, ss_hot and ss_cold, into `build/bulk/figures.txt` |
 | `make fit`                                   | fits the hand equations' parameters at the four corners from single-device runs and writes `lib/ossamux/fit_table.txt` |
 | `make size`                                  | proposes the switch sizes from the equations, refines them in three sweep rounds on the schematic, and writes the switch rows of `cells/sizes.txt` and `doc/reports/sizing.rst` |
+| `make sampled`                               | runs the sampled bench at ss_hot and ss_cold: the held gain of a 100 MHz sine at the input level of the least bandwidth must be at least 0.707 and lie within 5 % of the first-order gain of the bench's own AC bandwidth; the last line is `sampled: pass` or names each failure |
+| `make check-mismatch`                        | runs the mismatch bench through the tool's Monte Carlo (seeds 1 to 40, tt_mm) on the mux8 schematic and holds its sigma to the one in the last sign-off report within three combined standard errors, and to the Pelgrom estimate with the bodies tied within 35 % |
+| `make release-study`                         | runs the pedestal from 0.1 to 1.7 V at tt and the held gain at ss_hot and ss_cold for each release offset, pfet side ratio and dummy share of the study, into `build/release/figures.txt` |
+| `make charge`                                | compares the pedestal at tt and 0.9 V with a charge balance worked from the fitted table, term by term, on copies of the netlist without dummies and without well steps |
+| `make size-bulk`                             | the sizing sweep with both bodies tied to the input on the bulk-switched channel, with a bandwidth run of each candidate; writes `build/sizing_bulk/sizes.txt` and the generated `doc/reports/sizing_bulk.rst`, and never the sizes file |
 | `make check-equations`                       | compares each hand equation with a single-device ngspice run at one point; the last line is `check-equations: pass` or names each point out of its tolerance |
 
 `OSSAMUX_WORKERS` sets the number of ngspice workers, one thread each; without it there is one worker for each core. A bench for `mc` holds a title line, the circuit and at most one control block, and leaves the models, `.temp`, the supply `vdd`, the seeds and `reset` to the deck writer, which refuses a bench that sets them.
@@ -65,6 +70,6 @@ The folders are listed in the following table.
 | `benches/`      | ngspice benches and the Monte Carlo benchmark             |
 | `signoff/`      | sign-off configuration, locked limits and the pending list |
 | `tests/`        | tcltest suites, `tests/cases` and `tests/fixtures`        |
-| `doc/`          | design review and reports, of which `doc/reports/mc_speed.rst` and `doc/reports/sizing.rst` are generated |
+| `doc/`          | design review and reports, of which `doc/reports/mc_speed.rst`, `doc/reports/sizing.rst` and `doc/reports/sizing_bulk.rst` are generated |
 
 The schematic netlists in `cells/` are generated by `bin/ossamux netlist` from `cells/sizes.txt` and are committed beside their generator. The fitted table `lib/ossamux/fit_table.txt`, the switch rows of `cells/sizes.txt` and `doc/reports/sizing.rst` are generated by `make fit` and `make size`. `make test` runs both again into `build/`, and sign-off holds each committed file equal to the one just built.
