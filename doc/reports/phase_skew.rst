@@ -19,7 +19,7 @@ body       0.65           1.3            1       0.15
 
 The ben_b trail is the delay of the body stage less the time by which en_b lags en, because ben_b is made from en. The trail rule is therefore tighter than the skew budget on the side where en switches first, and any change that lets en_b lag further eats into it.
 
-The first sizes were chosen with the plain switch of the first sizes (nfet 160/0.25, pfet 250/0.25) as load. The comparison was run again with the bulk-switched tg_switch schematic as load and is given in the following table. Each variant is a copy of ``cells/sizes.txt`` with the rows of its name changed, placed as ``build/skew_variants/NAME/sizes.txt``, written out by ``tclsh bin/ossamux netlist build/skew_variants/NAME/sizes.txt build/skew_variants/NAME/cells`` and run by ``tclsh benches/phase_skew.tcl -driver build/skew_variants/NAME/cells/gate_driver.spice -load build/skew_variants/NAME/cells/tg_switch.spice -out build/skew_variants/NAME/skew``. The skew is en less en_b at the 50 % points, so a negative figure means that en switches first. The slowest edge is the longest 10 to 90 % time of en and en_b at ss_cold, and the least trail is taken over both body phases, both edges and the corners tt, ss_cold and ss_hot.
+The first sizes were chosen with the plain switch of the first sizes (nfet 160/0.25, pfet 250/0.25) as load. The comparison was run again with the bulk-switched tg_switch schematic as load, with the half-size dummies and the pfet side ratio of 0.5 that stood before the release-offset study, and is given in the following table. Each variant is a copy of ``cells/sizes.txt`` with the rows of its name changed, placed as ``build/skew_variants/NAME/sizes.txt``, written out by ``tclsh bin/ossamux netlist build/skew_variants/NAME/sizes.txt build/skew_variants/NAME/cells`` and run by ``tclsh benches/phase_skew.tcl -driver build/skew_variants/NAME/cells/gate_driver.spice -load build/skew_variants/NAME/cells/tg_switch.spice -out build/skew_variants/NAME/skew``. The skew is en less en_b at the 50 % points, so a negative figure means that en switches first. The slowest edge is the longest 10 to 90 % time of en and en_b at ss_cold, and the least trail is taken over both body phases, both edges and the corners tt, ss_cold and ss_hot.
 
 ===================== ================== ================== ============ =============
 Variant               tt on / off (ps)   ss_cold on / off   ss_cold      Least body
@@ -55,18 +55,18 @@ Section Driver                         Load                            View
 3 Bulk-switched driver, schematic
 =================================
 
-The following table gives the delays from sel to the four outputs of the gate_driver schematic loaded by the tg_switch schematic, with the skew of the gate phases and the trail of each body phase behind its gate phase. A positive trail means that the body phase crosses 50 % after its gate phase.
+The following table gives the delays from sel to the four outputs of the gate_driver schematic loaded by the tg_switch schematic with the dummies and equal pfet strips that the release-offset study set (Bulk Switching, section 4), from ``make skew``, with the skew of the gate phases and the trail of each body phase behind its gate phase. A positive trail means that the body phase crosses 50 % after its gate phase.
 
 ======== ======== ========= ========= ========= ========= ========= ============ ==============
 Corner   sel      en (ps)   en_b (ps) Skew (ps) ben (ps)  ben_b     ben after    ben_b after
                                                           (ps)      en (ps)      en_b (ps)
 ======== ======== ========= ========= ========= ========= ========= ============ ==============
-tt       rising   186.9     199.5     -12.6     264.5     235.1     77.6         35.6
-tt       falling  195.7     218.6     -22.9     265.0     240.0     69.3         21.4
-ss_cold  rising   209.4     224.4     -15.0     299.5     266.1     90.1         41.7
-ss_cold  falling  219.8     245.1     -25.3     299.2     270.9     79.4         25.8
-ss_hot   rising   207.2     232.6     -25.4     305.8     267.3     98.7         34.7
-ss_hot   falling  221.5     245.2     -23.8     303.6     273.1     82.2         27.9
+tt       rising   185.5     198.3     -12.8     262.8     232.7     77.3         34.4
+tt       falling  194.7     217.3     -22.5     262.9     238.0     68.2         20.7
+ss_cold  rising   207.8     223.1     -15.3     297.6     263.3     89.7         40.2
+ss_cold  falling  218.8     243.6     -24.9     296.9     268.7     78.1         25.0
+ss_hot   rising   205.9     231.2     -25.3     303.9     265.2     98.0         34.0
+ss_hot   falling  220.4     243.9     -23.5     301.3     270.9     81.0         27.0
 ======== ======== ========= ========= ========= ========= ========= ============ ==============
 
 The 10 to 90 % times of the same outputs are given in the following table.
@@ -74,15 +74,15 @@ The 10 to 90 % times of the same outputs are given in the following table.
 ======== ======== ========= ========= ========= =========
 Corner   sel      en (ps)   en_b (ps) ben (ps)  ben_b (ps)
 ======== ======== ========= ========= ========= =========
-tt       rising   78.0      54.5      81.2      61.0
-tt       falling  55.7      66.2      66.9      73.1
-ss_cold  rising   84.9      59.0      90.2      69.8
-ss_cold  falling  60.7      73.5      75.8      81.7
-ss_hot   rising   92.4      64.0      90.7      77.8
-ss_hot   falling  67.9      77.1      84.1      82.3
+tt       rising   75.9      53.0      81.0      59.8
+tt       falling  54.5      63.1      66.7      72.4
+ss_cold  rising   82.8      57.3      90.0      68.6
+ss_cold  falling  59.3      70.0      75.7      81.0
+ss_hot   rising   91.3      62.8      90.5      76.9
+ss_hot   falling  66.3      73.5      84.0      81.6
 ======== ======== ========= ========= ========= =========
 
-The worst skew is 25.4 ps, and en leads en_b at turn-off at every corner. The least trail is 21.4 ps, for ben_b at tt with sel falling, where the body stage takes 44.3 ps and en_b lags en by 22.9 ps.
+The worst skew is 25.3 ps, and en leads en_b at turn-off at every corner. The least trail is 20.7 ps, for ben_b at tt with sel falling, where en_b lags en by 22.5 ps.
 
 These runs hold no wiring. On the plain gate the extracted driver lags en_b behind en by 7 to 9 ps more than its schematic, and the switch gates of the extracted channel by 9 to 12 ps more, at turn-off (``tclsh benches/phase_skew.tcl -plain-driver build/cells/plain_driver.spice -out build/skew_try/plain_schematic`` gave -10.6 / -21.0 ps at tt and -11.9 / -24.3 ps at ss_cold, against sections 4 and 5). If the drawn bulk-switched channel adds as much, the ben_b trail falls to about 12 ps at tt and 14 ps at ss_cold. The trail must then be measured at the body-switch gates against the main gates, as section 5 does for the skew.
 
