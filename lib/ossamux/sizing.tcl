@@ -10,6 +10,7 @@ package require ossamux::netlist
 package require ossamux::pelgrom
 package require ossamux::sizes
 package require ossamux::fit
+package require ossamux::bench
 
 namespace eval ::ossamux::sizing {
     namespace export budgets judge propose candidates sweep choose run write_sizes \
@@ -388,26 +389,39 @@ proc ::ossamux::sizing::candidates {centre finger fraction shares {body rail}} {
     return $result
 }
 
+# Title and sources of a sizing deck
+proc ::ossamux::sizing::Opening {title half} {
+    variable mid_level
+    return [list $title "vdd vdd 0 dc {vdd}" "vin in 0 dc $mid_level" \
+        "vweak_n weak_n 0 dc {vdd - 0.001}" "vweak_p weak_p 0 dc 0.001" \
+        "vlow low 0 dc 0" "vhigh high 0 dc {vdd}" "vhalf half 0 dc $half"]
+}
+
+# One candidate switched on, and with each gate 1 mV weaker, out held 1 mV
+# under the input. bodies holds the body phases of a bulk-switched cell.
+proc ::ossamux::sizing::Selected {index name bodies} {
+    set lines {}
+    foreach case {on weak_n weak_p} en {vdd weak_n vdd} en_b {0 0 weak_p} {
+        lappend lines "e${case}_$index o${case}_$index x${case}_$index in 0 1"
+        lappend lines "v${case}_$index x${case}_$index 0 dc -1m"
+        lappend lines [join [concat x${case}_$index in o${case}_$index $en $en_b $bodies vdd 0 $name]]
+    }
+    return $lines
+}
+
 # One corner's deck over every candidate: Ron over the input range and at
 # mid-rail, the Ron with each gate 1 mV weaker, the off leakage into the
 # input with out at the other rail, and the off channel's load on out.
 proc ::ossamux::sizing::Bench {corner candidates} {
-    variable mid_level
     set vdd [dict get [ossamux::models::corner $corner] vdd]
     set half [expr {$vdd / 2.0}]
-    set lines [list "* sizing sweep" "vdd vdd 0 dc {vdd}" "vin in 0 dc $mid_level" \
-        "vweak_n weak_n 0 dc {vdd - 0.001}" "vweak_p weak_p 0 dc 0.001" \
-        "vlow low 0 dc 0" "vhigh high 0 dc {vdd}" "vhalf half 0 dc $half"]
+    set lines [Opening "* sizing sweep" $half]
     set index 0
     foreach sizes $candidates {
         set name tg_$index
         lappend lines "" [ossamux::netlist::plain_switch $sizes $name]
         # on, and each gate 1 mV weaker, out 1 mV under the input
-        foreach case {on weak_n weak_p} en {vdd weak_n vdd} en_b {0 0 weak_p} {
-            lappend lines "e${case}_$index o${case}_$index x${case}_$index in 0 1"
-            lappend lines "v${case}_$index x${case}_$index 0 dc -1m"
-            lappend lines "x${case}_$index in o${case}_$index $en $en_b vdd 0 $name"
-        }
+        lappend lines {*}[Selected $index $name {}]
         # off: input low with out high, and the reverse, for the switch and
         # for each main device alone, the only devices on the input
         lappend lines "vll_$index ll_$index 0 dc 0"
@@ -441,23 +455,16 @@ proc ::ossamux::sizing::Bench {corner candidates} {
 # off, ben is low and ben_b high, so the bodies sit on the rails, and each
 # side's part of the input leakage is its main device with its body tie.
 proc ::ossamux::sizing::TiedBench {corner candidates} {
-    variable mid_level
     set vdd [dict get [ossamux::models::corner $corner] vdd]
     set half [expr {$vdd / 2.0}]
-    set lines [list "* sizing sweep, bodies tied to the input" "vdd vdd 0 dc {vdd}" \
-        "vin in 0 dc $mid_level" "vweak_n weak_n 0 dc {vdd - 0.001}" "vweak_p weak_p 0 dc 0.001" \
-        "vlow low 0 dc 0" "vhigh high 0 dc {vdd}" "vhalf half 0 dc $half"]
+    set lines [Opening "* sizing sweep, bodies tied to the input" $half]
     set index 0
     foreach sizes $candidates {
         set name tg_$index
         lappend lines "" [ossamux::netlist::tg_switch $sizes $name]
 
         # selected, and each gate 1 mV weaker, out 1 mV under the input
-        foreach case {on weak_n weak_p} en {vdd weak_n vdd} en_b {0 0 weak_p} {
-            lappend lines "e${case}_$index o${case}_$index x${case}_$index in 0 1"
-            lappend lines "v${case}_$index x${case}_$index 0 dc -1m"
-            lappend lines "x${case}_$index in o${case}_$index $en $en_b vdd 0 vdd 0 $name"
-        }
+        lappend lines {*}[Selected $index $name {vdd 0}]
 
         # off, input low with out high and the reverse
         lappend lines "vll_$index ll_$index 0 dc 0"
@@ -576,19 +583,13 @@ proc ::ossamux::sizing::BandwidthBench {sizes} {
 # Least -3 dB frequency over the levels of one bandwidth run, as its level
 # in V and the frequency in Hz. Every level must print one number above 0.
 proc ::ossamux::sizing::LeastBandwidth {found} {
+    set levels [Levels]
+    set values [ossamux::bench::values $found [lmap level $levels {string cat f3db_ $level}]]
     set pairs {}
-    foreach level [Levels] {
-        set name f3db_$level
-        if {![dict exists $found $name]} {
-            return -code error "figure $name is missing"
-        }
-        set values [dict get $found $name]
-        if {[llength $values] != 1} {
-            return -code error "figure $name is printed [llength $values] times"
-        }
-        set value [lindex $values 0]
-        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value] || $value <= 0} {
-            return -code error "figure $name is not a frequency above 0: '$value'"
+    foreach level $levels {
+        set value [dict get $values f3db_$level]
+        if {$value <= 0} {
+            return -code error "figure f3db_$level is not a frequency above 0: '$value'"
         }
         lappend pairs [format %.3f [expr {$level / 1000.0}]] $value
     }
