@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 PDK_ROOT ?= /opt/pdk
+PYTHON   ?= /usr/bin/python3
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIGNOFF  := signoff/ossamux.toml
 SIZES    := cells/sizes.txt
@@ -15,7 +16,8 @@ GDS      := build/gds/plain_driver.gds build/gds/plain_channel.gds
 
 .PHONY: all netlists gds extract skew check-loader mc-speed fit size check-equations \
 	rebuilt-sizing check-mult check-bodies overlap sampled check-mismatch \
-	charge release-study size-bulk bulk-runs test unit signoff clean
+	charge release-study size-bulk bulk-runs energy crosscheck crosscheck-runs \
+	crosscheck-tests test unit signoff clean
 
 all: netlists gds skew
 
@@ -127,6 +129,61 @@ release-study:
 # tt, ss_hot and ss_cold, into build/bulk/figures.txt
 bulk-runs: netlists
 	tclsh benches/bulk_runs.tcl
+
+# energy of one select change by supply branch, and the charge that the
+# switched wells draw from the pins, at tt into build/energy
+energy: netlists
+	tclsh bin/ossamux energy
+
+# ----------------------------------------------------------------------------
+# Cross-check
+# ----------------------------------------------------------------------------
+
+# Each bench runs at tt through the tool, and the numpy cross-check reads the
+# log and the waveforms of that same run.
+CROSSCHECK      := build/crosscheck
+CROSSCHECK_RUNS := crosscheck-ron crosscheck-bandwidth crosscheck-pedestal \
+                   crosscheck-leakage crosscheck-energy crosscheck-mismatch
+
+crosscheck: netlists
+	rm -rf $(CROSSCHECK)
+	$(MAKE) --no-print-directory -j 3 crosscheck-runs
+	$(PYTHON) -m crosscheck $(CROSSCHECK)
+
+.PHONY: $(CROSSCHECK_RUNS)
+
+crosscheck-runs: $(CROSSCHECK_RUNS)
+
+crosscheck-ron:
+	tclsh bin/ossamux bench benches/ron.sp -netlist build/cells/mux8.spice -corner tt -workers 1 \
+		-figures ron_max_ohm,ron_max_channel,ron_max_level_v,ron_mid_ohm,ron_mid_channel \
+		-out $(CROSSCHECK)/ron
+
+crosscheck-bandwidth:
+	tclsh bin/ossamux bench benches/bandwidth.sp -netlist build/cells/ossamux.spice -corner tt -workers 1 \
+		-figures f3db_mhz,f3db_channel,f3db_level_v -out $(CROSSCHECK)/bandwidth
+
+crosscheck-pedestal:
+	tclsh bin/ossamux bench benches/pedestal.sp -netlist build/cells/ossamux.spice -corner tt -workers 1 \
+		-figures pedestal_mv,pedestal_channel,pedestal_signed_mv -out $(CROSSCHECK)/pedestal
+
+crosscheck-leakage:
+	tclsh bin/ossamux bench benches/leakage.sp -netlist build/cells/ossamux.spice -corner tt -workers 1 \
+		-figures leakage_na,leakage_channel,leakage_level_v,leakage_signed_na -out $(CROSSCHECK)/leakage
+
+crosscheck-energy:
+	tclsh bin/ossamux bench benches/energy.sp -netlist build/cells/ossamux.spice -corner tt -workers 1 \
+		-figures energy_pj,energy_from,energy_to -out $(CROSSCHECK)/energy
+
+crosscheck-mismatch:
+	@mkdir -p $(CROSSCHECK)
+	tclsh bin/ossamux mc benches/mismatch.sp -netlist build/cells/mux8.spice -corner tt -samples 40 \
+		-workers 3 -figures ron_delta_pct,ron0_ohm,ron7_ohm -out $(CROSSCHECK)/mismatch \
+		> $(CROSSCHECK)/mismatch.txt
+
+# the cross-check's own tests on waveforms that they write
+crosscheck-tests:
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests/crosscheck
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

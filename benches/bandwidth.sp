@@ -32,6 +32,12 @@ esel7  sel7  0  vdd  0  0
 
 .control
 set num_threads=1
+
+* the sweeps, for the cross-check
+set wr_vecnames
+set wr_singlescale
+unset appendwrite
+
 * placeholders, replaced by the first value measured
 let f3db_mhz     = -1
 let f3db_channel = -1
@@ -47,6 +53,11 @@ foreach channel 0 1 2 3 4 5 6 7
     let volts = millivolts / 1000
     alter vin$channel dc = $&volts
     ac dec 20 1k 10g
+
+    let ac_level = 0 * real(frequency) + volts
+    let ac_channel = 0 * real(frequency) + $channel
+    wrdata bandwidth.txt v(out) ac_level ac_channel
+    set appendwrite
 
     * A sweep without a crossing leaves crossing unset, so the run fails on
     * the measure and on its use below.

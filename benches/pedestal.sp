@@ -38,6 +38,12 @@ esel7  sel7  0  edge  0  0
 
 .control
 set num_threads=1
+
+* the waveforms, for the cross-check
+set wr_vecnames
+set wr_singlescale
+unset appendwrite
+
 let half = @vsupply[dc] / 2
 
 * placeholders, replaced by the first value measured
@@ -60,6 +66,10 @@ foreach channel 0 1 2 3 4 5 6 7
     let pedestal_channel   = $channel
     let pedestal_signed_mv = jump
   end
+
+  let step_channel = 0 * time + $channel
+  wrdata pedestal.txt v(out) v(xdut.xmux.xch{$channel}.en) v(edge) v(vdd) step_channel
+  set appendwrite
 
   alter esel$channel gain = 0
   destroy all

@@ -38,6 +38,12 @@ bforce out 0 v = (v(sel0)*v(in0) + v(sel1)*v(in1) + v(sel2)*v(in2) + v(sel3)*v(i
 
 .control
 set num_threads=1
+
+* the sweeps, for the cross-check
+set wr_vecnames
+set wr_singlescale
+unset appendwrite
+
 * placeholders, replaced by the first value measured
 let ron_max_ohm     = -1
 let ron_max_channel = -1
@@ -55,6 +61,9 @@ foreach channel 0 1 2 3 4 5 6 7
     echo Error: channel $channel passes no current to out
   end
   let level = v(in$channel)
+  let sweep_channel = 0 * level + $channel
+  wrdata ron.txt i(bforce) sweep_channel
+  set appendwrite
   let index = 0
   while index < length(ron)
     if ron_max_channel < 0 or ron[index] > ron_max_ohm

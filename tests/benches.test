@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# benches.test    Ron, bandwidth and pedestal benches on stand-ins
+# benches.test    Every bench of the specification on stand-ins
 # ----------------------------------------------------------------------------
 
 package require tcltest
@@ -138,6 +138,45 @@ test benches-pedestal-positive {channel 2 steps up 1.2 mV, channel 5 down 0.6 mV
     lassign [figures [bench pedestal] bench_pedestal_positive.spice $pedestal_names] mv channel signed
     list [near $mv 1.2 0.15] [expr {int($channel)}] [expr {$signed == $mv}]
 } -result {1 2 1}
+
+# ----------------------------------------------------------------------------
+# Leakage
+# ----------------------------------------------------------------------------
+
+set leakage_names {leakage_na leakage_channel leakage_level_v leakage_signed_na}
+
+test benches-leakage-low {channel 2 draws 1.8 nA at 0 V, channel 5 0.9 nA at 1.8 V: channel 2 wins} -body {
+    lassign [figures [bench leakage] bench_leakage_low.spice $leakage_names] na channel level signed
+    list [near $na 1.8 3e-3] [expr {int($channel)}] [near $level 0 1e-9] [near $signed -1.8 3e-3]
+} -result {1 2 1 1}
+
+test benches-leakage-high {channel 5 draws 1.8 nA at 1.8 V, channel 2 0.9 nA at 0 V: channel 5 wins} -body {
+    lassign [figures [bench leakage] bench_leakage_high.spice $leakage_names] na channel level signed
+    list [near $na 1.8 3e-3] [expr {int($channel)}] [near $level 1.8 1e-9] [near $signed 1.8 3e-3]
+} -result {1 5 1 1}
+
+test benches-leakage-diode {a kit diode on each pin reads its pA into the pin at 1.8 V, not the uA of rounding} -body {
+    lassign [figures [bench leakage] bench_leakage_diode.spice $leakage_names] na channel level signed
+    list [expr {$na > 1e-4 && $na < 1e-2}] [near $level 1.8 1e-9] [expr {$signed > 0}]
+} -result {1 1 1}
+
+# ----------------------------------------------------------------------------
+# Energy
+# ----------------------------------------------------------------------------
+
+# Each stand-in change draws C vdd^2 for the new channel's gate: 0.1 pF
+# unless the case says otherwise, 0.5 pF at the heaviest channel.
+set energy_names {energy_pj energy_from energy_to}
+
+test benches-energy-three {0.5 pF at channel 3 and 0.4 pF at 6: the change from 2 to 3 wins with C vdd^2} -body {
+    lassign [figures [bench energy] bench_energy_three.spice $energy_names] pj from to
+    list [near $pj [expr {0.5 * 1.8 * 1.8}] 0.01] [expr {int($from)}] [expr {int($to)}]
+} -result {1 2 3}
+
+test benches-energy-zero {0.5 pF at channel 0 and 0.4 pF at 6: the change from 7 to 0 wins} -body {
+    lassign [figures [bench energy] bench_energy_zero.spice $energy_names] pj from to
+    list [near $pj [expr {0.5 * 1.8 * 1.8}] 0.01] [expr {int($from)}] [expr {int($to)}]
+} -result {1 7 0}
 
 # ----------------------------------------------------------------------------
 # Inputs that cannot be used

@@ -23,3 +23,4 @@ package ifneeded ossamux::sampled      0.1 [list source [file join $dir sampled.
 package ifneeded ossamux::charge       0.1 [list source [file join $dir charge.tcl]]
 package ifneeded ossamux::mismatch     0.1 [list source [file join $dir mismatch.tcl]]
 package ifneeded ossamux::release      0.1 [list source [file join $dir release.tcl]]
+package ifneeded ossamux::energy       0.1 [list source [file join $dir energy.tcl]]

@@ -4,7 +4,7 @@ Ossamux is the analog input path of the SKY130 sensor chips and the Tcl tool tha
 
 ## 1 Status
 
-The bulk-switched channel (tg_switch with its body switches, and gate_driver with its trailing body phases), the pad cell, the eight-channel mux and the top cell exist as schematics, and sign-off holds them to the Ron, mismatch, bandwidth and pedestal rows through the benches in `benches/`. The release offset of the body phases, the pfet's side ratio and the dummy share were set by the release-offset study (Bulk Switching, section 4). The layouts still draw the plain transmission gate as plain_switch, plain_driver and the guard ring segments, tiled into plain_channel. The tool's model loader, deck writer, ngspice runner and fixed-seed Monte Carlo are built, with the loader check, and so are the hand equations, their fitted parameters and the sizing sweep that sets the plain gate's switch rows of `cells/sizes.txt`. Every open item stands in `signoff/pending`, which `make test` prints.
+The bulk-switched channel (tg_switch with its body switches, and gate_driver with its trailing body phases), the pad cell, the eight-channel mux and the top cell exist as schematics, and sign-off holds them to the Ron, mismatch, bandwidth, pedestal and leakage rows and the energy stretch row through the benches in `benches/`. A numpy cross-check recomputes every bench's figures at tt from the waveforms of the same run. The release offset of the body phases, the pfet's side ratio and the dummy share were set by the release-offset study (Bulk Switching, section 4). The layouts still draw the plain transmission gate as plain_switch, plain_driver and the guard ring segments, tiled into plain_channel. The tool's model loader, deck writer, ngspice runner and fixed-seed Monte Carlo are built, with the loader check, and so are the hand equations, their fitted parameters and the sizing sweep that sets the plain gate's switch rows of `cells/sizes.txt`. Every open item stands in `signoff/pending`, which `make test` prints.
 
 ## 2 Commands
 
@@ -13,7 +13,7 @@ The two commands for a new machine are given in the following table.
 | Command     | Action                                                                                       |
 |-------------|----------------------------------------------------------------------------------------------|
 | `make`      | writes the netlists, builds every layout into `build/`, extracts them and runs the phase-skew characterisation |
-| `make test` | builds every layout and netlist from source, runs the unit tests, the own checks and `signoff run signoff/ossamux.toml`, holds the tool's Monte Carlo to sign-off's mismatch sigma, prints `signoff/pending` and ends on a line 'N passed, N failed' |
+| `make test` | builds every layout and netlist from source, runs the unit tests, the own checks, the cross-check with its tests and `signoff run signoff/ossamux.toml`, holds the tool's Monte Carlo to sign-off's mismatch sigma, prints `signoff/pending` and ends on a line 'N passed, N failed' |
 
 `.ci/run` installs the Debian packages the project uses and calls `make test`.
 
@@ -38,6 +38,9 @@ Further commands are given in the following table.
 | `make charge`                                | compares the pedestal at tt and 0.9 V with a charge balance worked from the fitted table, term by term, on copies of the netlist without dummies and without well steps |
 | `make size-bulk`                             | the sizing sweep with both bodies tied to the input on the bulk-switched channel, with a bandwidth run of each candidate; writes `build/sizing_bulk/sizes.txt` and the generated `doc/reports/sizing_bulk.rst`, and never the sizes file |
 | `make check-equations`                       | compares each hand equation with a single-device ngspice run at one point; the last line is `check-equations: pass` or names each point out of its tolerance |
+| `make energy`                                | splits the energy of the select change from channel 0 to 1 at tt into its supply branches on a metered copy of the netlist, with the charge that each body switch passes into its well, and holds the branch sum to the supply and to the energy bench; writes `build/energy/energy.txt` |
+| `make crosscheck`                            | runs every bench at tt through the tool (mismatch over seeds 1 to 40) into `build/crosscheck` and recomputes each figure with numpy from the log and the wrdata file of the same run; prints each figure's difference and fails outside its tolerance, which `crosscheck/tolerances.py` lists with its reason |
+| `make crosscheck-tests`                      | the cross-check's pytest suite on waveforms that its tests write |
 
 `OSSAMUX_WORKERS` sets the number of ngspice workers, one thread each; without it there is one worker for each core. A bench for `mc` holds a title line, the circuit and at most one control block, and leaves the models, `.temp`, the supply `vdd`, the seeds and `reset` to the deck writer, which refuses a bench that sets them.
 
@@ -52,6 +55,8 @@ The project needs the tools in the following table on the machine. None of them 
 | ngspice 45         | simulation, through the tool's runner and `signoff`        |
 | Netgen, KLayout    | called by signoff                                           |
 | Tcl 8.6, tcllib    | the tool, the tests                                         |
+| Python 3, numpy    | the cross-check, run as `/usr/bin/python3` (`PYTHON`)       |
+| pytest             | the cross-check's tests                                     |
 | nproc (coreutils)  | the default worker count                                    |
 | sky130A            | the process kit, under `$PDK_ROOT`                          |
 
@@ -68,8 +73,9 @@ The folders are listed in the following table.
 | `cells/`        | the sizes file and the schematic netlists written from it |
 | `layout/`       | Magic Tcl layout scripts                                  |
 | `benches/`      | ngspice benches and the Monte Carlo benchmark             |
+| `crosscheck/`   | the numpy cross-check of the bench figures                |
 | `signoff/`      | sign-off configuration, locked limits and the pending list |
-| `tests/`        | tcltest suites, `tests/cases` and `tests/fixtures`        |
+| `tests/`        | tcltest suites, the cross-check's pytest suite in `tests/crosscheck`, `tests/cases` and `tests/fixtures` |
 | `doc/`          | design review and reports, of which `doc/reports/mc_speed.rst`, `doc/reports/sizing.rst` and `doc/reports/sizing_bulk.rst` are generated |
 
 The schematic netlists in `cells/` are generated by `bin/ossamux netlist` from `cells/sizes.txt` and are committed beside their generator. The fitted table `lib/ossamux/fit_table.txt`, the switch rows of `cells/sizes.txt` and `doc/reports/sizing.rst` are generated by `make fit` and `make size`. `make test` runs both again into `build/`, and sign-off holds each committed file equal to the one just built.
