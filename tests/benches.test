@@ -160,6 +160,28 @@ test benches-leakage-diode {a kit diode on each pin reads its pA into the pin at
     list [expr {$na > 1e-4 && $na < 1e-2}] [near $level 1.8 1e-9] [expr {$signed > 0}]
 } -result {1 1 1}
 
+test benches-leakage-paths {the paths of pin 0 add up to the pin current, the core to its two resistors} -body {
+    set names {pin_low_na up_low_na down_low_na core_low_na sum_low_na
+        pin_high_na up_high_na down_high_na core_high_na sum_high_na}
+    lassign [figures [bench leakage_paths] bench_leakage_paths.spice $names] \
+        pin_low up_low down_low core_low sum_low pin_high up_high down_high core_high sum_high
+    list [near $sum_low $pin_low 1e-6] [near $sum_high $pin_high 1e-6] \
+        [near $core_low -0.9 3e-3] [near $core_high 1.8 3e-3] \
+        [expr {$up_low < 0 && abs($up_low) < 0.01}] [expr {$down_high > 0 && $down_high < 0.01}]
+} -result {1 1 1 1 1 1}
+
+test benches-leakage-paths-missing {a pad cell without its diode to vdd fails the run} -body {
+    set text [string map {"xd_up    pad  vdd  sky130_fd_pr__diode_pd2nw_05v5 area=38.64 perim=130\n" ""} \
+        [read [set handle [open [file join $cases bench_leakage_paths.spice] r]]]]
+    close $handle
+    set path [file join $scratch no_diode.spice]
+    set handle [open $path w]
+    puts $handle $text
+    close $handle
+    ossamux::bench::run [bench leakage_paths] -corners tt -netlists [list $path] \
+        -figures pin_low_na -folder [file join $scratch no_diode] -workers 1
+} -returnCodes error -match glob -result {*no such device or model name d.xdut.xpad0.xd_up.*}
+
 # ----------------------------------------------------------------------------
 # Energy
 # ----------------------------------------------------------------------------
