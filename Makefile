@@ -154,6 +154,8 @@ crosscheck: netlists
 
 crosscheck-runs: $(CROSSCHECK_RUNS)
 
+$(CROSSCHECK_RUNS): $(NETLISTS)
+
 crosscheck-ron:
 	tclsh bin/ossamux bench benches/ron.sp -netlist build/cells/mux8.spice -corner tt -workers 1 \
 		-figures ron_max_ohm,ron_max_channel,ron_max_level_v,ron_mid_ohm,ron_mid_channel \
