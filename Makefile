@@ -4,6 +4,16 @@
 
 PDK_ROOT ?= /opt/pdk
 PYTHON   ?= /usr/bin/python3
+
+# Magic's rc file and the model decks find the kit through PDK_ROOT, and the
+# rc file falls back to a path built into the kit when it is not exported.
+export PDK_ROOT
+ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
+ifeq ($(wildcard $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc),)
+$(error PDK_ROOT is '$(PDK_ROOT)', which holds no sky130A; set PDK_ROOT to the folder that holds sky130A)
+endif
+endif
+
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIGNOFF  := signoff/ossamux.toml
 SIZES    := cells/sizes.txt
@@ -13,6 +23,9 @@ CELLS    := tg_switch gate_driver mux_channel mux8 pad_cell ossamux \
 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 GDS      := build/gds/plain_driver.gds build/gds/plain_channel.gds
+
+# a rule that fails leaves no output behind to pass as up to date
+.DELETE_ON_ERROR:
 
 .PHONY: all netlists gds extract skew check-loader mc-speed fit size check-equations \
 	rebuilt-sizing check-mult check-bodies overlap sampled check-mismatch \

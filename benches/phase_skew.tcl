@@ -14,7 +14,7 @@ set options [dict create \
     -plain-load   [file join $root build cells plain_switch.spice] \
     -channel      [file join $root build extracted plain_channel.spice] \
     -out          [file join $root build skew] \
-    -workers      3]
+    -workers      0]
 if {[llength $argv] % 2} {
     puts stderr "phase_skew: options come in pairs: $argv"
     exit 2

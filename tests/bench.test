@@ -40,6 +40,10 @@ test bench-no-netlist {a run without a netlist fails} -body {
     ossamux::bench::run $bench -corners tt -figures r_ohm -folder [file join $scratch none]
 } -returnCodes error -result {no netlist given}
 
+test bench-no-folder {a run without a run folder fails} -body {
+    ossamux::bench::run $bench -corners tt -netlists [list $probe] -figures r_ohm
+} -returnCodes error -result {no run folder given}
+
 test bench-missing-netlist {a netlist that cannot be read fails} -body {
     ossamux::bench::run $bench -corners tt -netlists [list [file join $cases nothing.spice]] \
         -figures r_ohm -folder [file join $scratch unread]

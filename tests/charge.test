@@ -528,9 +528,9 @@ test charge-compare-swapped-dummy {a swapped pfet dummy fails its row} -body {
 # Run options
 # ----------------------------------------------------------------------------
 
-test charge-run-workers {more than 2 workers fails before any run} -body {
-    ossamux::charge::run [file join $root build test charge] -workers 3
-} -returnCodes error -result {workers must be 1 or 2, not '3'}
+test charge-run-workers {a worker count below 0 fails before any run} -body {
+    ossamux::charge::run [file join $root build test charge] -workers -1
+} -returnCodes error -result {workers must be a whole number, 0 for the default, not '-1'}
 
 test charge-run-option {an unknown option fails} -body {
     ossamux::charge::run [file join $root build test charge] -samples 3

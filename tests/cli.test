@@ -47,6 +47,23 @@ test cli-mc-commas {mc takes figure names split by commas, as bench does} -body 
         -out [file join $scratch commas]
 } -match glob -result {1 {ossamux: *figure absent is missing in sample 1}}
 
+test cli-mc-spaces {mc refuses figure names split by spaces, naming them} -body {
+    ossamux mc $bench -figures {ohms volts} -library $library -samples 2 -workers 1 \
+        -out [file join $scratch spaces]
+} -match glob -result {2 {ossamux: -figures takes names split by commas, not 'ohms volts'*}}
+
+test cli-mc-trailing-comma {mc refuses an empty figure name after a comma} -body {
+    lindex [ossamux mc $bench -figures ohms, -library $library -samples 2 -workers 1 \
+        -out [file join $scratch comma]] 0
+} -result 2
+
+test cli-mc-one-sample {mc of one sample prints its value with no sigma} -body {
+    lassign [ossamux mc $bench -figures ohms -library $library -samples 1 -first 3 -workers 1 \
+        -out [file join $scratch one]] status output
+    set row [lsearch -inline [split $output \n] "ohms *"]
+    list $status [lrange $row 1 1] [lindex $row 3] [expr {[lindex $row 2] == [lindex $row 4]}]
+} -result {0 1 - 1}
+
 test cli-mc-no-bench {mc without a bench prints the usage} -body {
     lindex [ossamux mc -figures ohms] 0
 } -result 2
@@ -117,5 +134,59 @@ test cli-fit-kit {fit with PDK_ROOT on a kit that is not there fails} -setup {
 test cli-check-equations-missing-table {check-equations with no table cannot run and fails} -body {
     ossamux check-equations -table [file join $scratch absent.txt] -out [file join $scratch equations]
 } -match glob -result {1 {check-equations: cannot run: fitted table */absent.txt cannot be read}}
+
+# ----------------------------------------------------------------------------
+# bench and the subcommand word
+# ----------------------------------------------------------------------------
+
+set probe [file join $root tests cases passive_probe.spice]
+set passives [file join $root tests cases passives.sp]
+
+test cli-bench-commas {bench prints each figure split by commas once a corner} -body {
+    lassign [ossamux bench $passives -netlist $probe -figures r_ohm,c_ff -workers 1 \
+        -out [file join $scratch bench_commas]] status output
+    list $status [llength [split $output \n]] [lindex $output 1] [lindex $output 4]
+} -result {0 2 r_ohm c_ff}
+
+test cli-bench-spaces {bench refuses figure names split by spaces, as mc does} -body {
+    ossamux bench $passives -netlist $probe -figures {r_ohm c_ff} -workers 1 \
+        -out [file join $scratch bench_spaces]
+} -match glob -result {2 {ossamux: -figures takes names split by commas, not 'r_ohm c_ff'*}}
+
+test cli-bench-printed-twice {bench refuses a figure printed twice, as mc does} -body {
+    ossamux bench [file join $root tests cases cli_bench_twice.sp] -netlist $probe -figures r_ohm \
+        -workers 1 -out [file join $scratch bench_twice]
+} -match glob -result {1 {ossamux: tt: figure r_ohm is printed 2 times (see *cli_bench_twice_tt.log)}}
+
+test cli-unknown-subcommand {an unknown subcommand is refused, naming the word} -body {
+    ossamux frob -out [file join $scratch frob]
+} -match glob -result {2 {ossamux: unknown subcommand 'frob'*usage: ossamux netlist*}}
+
+test cli-no-subcommand {no subcommand is refused with the usage} -body {
+    ossamux
+} -match glob -result {2 {ossamux: no subcommand given*usage: ossamux netlist*}}
+
+# ----------------------------------------------------------------------------
+# mc-speed report
+# ----------------------------------------------------------------------------
+
+test cli-mc-speed-counts {the speed report names the worker count and the core count apart} -body {
+    set report [file join $scratch mc_speed.rst]
+    set saved [expr {[info exists ::env(OSSAMUX_WORKERS)] ? $::env(OSSAMUX_WORKERS) : ""}]
+    set ::env(OSSAMUX_WORKERS) 3
+    set status [catch {exec tclsh [file join $root benches mc_speed.tcl] \
+        -out [file join $scratch mc_speed] -report $report 2>@1} output]
+    if {$saved eq ""} {
+        unset ::env(OSSAMUX_WORKERS)
+    } else {
+        set ::env(OSSAMUX_WORKERS) $saved
+    }
+    set handle [open $report r]
+    set text [read $handle]
+    close $handle
+    list $status [regexp "The machine has [exec nproc] cores \\(nproc\\)" $text] \
+        [regexp {default of 3 workers \(set by OSSAMUX_WORKERS\)} $text] \
+        [regexp {\n40 +ossamux mc +3 } $text] [regexp {of 3 cores} $text]
+} -result {0 1 1 1 0}
 
 cleanupTests

@@ -128,7 +128,7 @@ test eqcheck-3.1 {a missing table fails before any run} -body {
 
 test eqcheck-3.2 {a garbled sizes file fails before any run} -body {
     ossamux::eqcheck::run $table_path [file join $root tests cases sizes_garbled.txt] $scratch
-} -returnCodes error -match glob -result {*sizes_garbled.txt: size 'nfet_w' is not a number*}
+} -returnCodes error -match glob -result {*sizes_garbled.txt:13: size 'nfet_w' is not a*}
 
 test eqcheck-3.3 {a corner missing from the table fails} -body {
     set path [file join $scratch tt_only.txt]
@@ -141,5 +141,41 @@ test eqcheck-3.3 {a corner missing from the table fails} -body {
     set table [ossamux::equations::read_table $path]
     ossamux::eqcheck::expected $table [ossamux::sizes::load $sizes_path] leakage ff_hot {leakage}
 } -returnCodes error -result {the fitted table has no corner 'ff_hot'}
+
+# ----------------------------------------------------------------------------
+# Decks asked for
+# ----------------------------------------------------------------------------
+
+# The runner is replaced by one that keeps the job names and stops the run,
+# so these take no ngspice run.
+proc asking {body} {
+    rename ::ossamux::ngspice::run ::real_ngspice_run
+    proc ::ossamux::ngspice::run {folder jobs args} {
+        set ::asked [lmap {name text} $jobs {set name}]
+        return -code error "stopped before ngspice"
+    }
+    set ::asked {}
+    catch {uplevel 1 $body} message
+    rename ::ossamux::ngspice::run {}
+    rename ::real_ngspice_run ::ossamux::ngspice::run
+    return [list $::asked $message]
+}
+
+test eqcheck-4.1 {the run asks for one deck a corner} -body {
+    asking {ossamux::eqcheck::run $table_path $sizes_path [file join $scratch asked]}
+} -result {{check_tt check_ss_cold check_ss_hot check_ff_hot} {stopped before ngspice}}
+
+test eqcheck-4.2 {a mismatch point adds no deck, a second point at a corner adds none} -setup {
+    set saved $ossamux::eqcheck::points
+    set ossamux::eqcheck::points {
+        ron_n           tt       {ron nfet_01v8 0.3 rail}              0.10
+        mismatch        ff_hot   {mismatch 0.9}                        0.25
+        ron_p           tt       {ron pfet_01v8 1.5 rail}              0.10
+    }
+} -body {
+    asking {ossamux::eqcheck::run $table_path $sizes_path [file join $scratch asked_mismatch]}
+} -cleanup {
+    set ossamux::eqcheck::points $saved
+} -result {check_tt {stopped before ngspice}}
 
 cleanupTests

@@ -146,6 +146,24 @@ test fit-2.5 {a fit inside the bounds is not marked} -body {
     dict get [ossamux::fit::body [dict remove $nfet gamma_sqrtv phi2_v] $vgs $vsb $g] bound
 } -result 0
 
+# At -40 C with a slope of 1, the point at vgs 0 and vsb 1.8 V leaves the
+# model without conduction above a body factor of about 1, so the first two
+# probes of the search (1.15 and 1.85) both cost Inf.
+test fit-2.6 {a search whose first two probes both find no conduction turns toward 0} -body {
+    set cold [dict create temp_c -40 vth0_v 0.7 n_slope 1.0 beta_sq_ua_v2 100.0 \
+        theta_per_v 0.1 phi2_v 0.8]
+    set points {}
+    foreach vin {0.0 0.3 0.6 1.8} {
+        set vgs [expr {1.8 - $vin}]
+        lappend points $vgs $vin [ossamux::equations::unit_conductance \
+            [dict merge $cold {gamma_sqrtv 0.5}] $vgs $vin]
+    }
+    set costs [lmap gamma {1.146 1.854} {
+        ossamux::fit::Cost [dict merge $cold [list gamma_sqrtv $gamma]] $points
+    }]
+    list $costs [format %.4f [lindex [ossamux::fit::Gamma $cold $points] 0]]
+} -result {{Inf Inf} 0.5000}
+
 # ----------------------------------------------------------------------------
 # Conducting points
 # ----------------------------------------------------------------------------

@@ -219,4 +219,37 @@ test montecarlo-run-printed-twice {a figure that the bench prints twice fails th
         -folder [file join $scratch twice] -samples 2 -workers 1
 } -returnCodes error -match glob -result {*: figure ohms is printed 2 times in sample 1}
 
+# an earlier run's samples in the same folder, as a failed run would find them
+proc earlier {name} {
+    global scratch
+    file mkdir [file join $scratch $name]
+    set handle [open [file join $scratch $name samples.csv] w]
+    puts $handle "seed,ohms\n1,1000"
+    close $handle
+    return [file join $scratch $name]
+}
+
+test montecarlo-run-failed-figure-keeps-no-csv {a run that fails on a missing figure leaves no samples.csv} -body {
+    set folder [earlier stale_figure]
+    set status [catch {drawn -figures {ohms volts} -folder $folder -samples 2 -workers 1}]
+    list $status [glob -nocomplain -tails -directory $folder samples.csv*]
+} -result {1 {}}
+
+test montecarlo-run-failed-ngspice-keeps-no-csv {a run whose ngspice fails leaves no samples.csv} -body {
+    set broken [write broken.sp "* broken\nv1 top 0 1\nx1 top 0 nothere\n.control\nop\n.endc\n.end\n"]
+    set folder [earlier stale_run]
+    set status [catch {ossamux::montecarlo::run -bench $broken -library $library -figures ohms \
+        -folder $folder -samples 2 -workers 1}]
+    list $status [glob -nocomplain -tails -directory $folder samples.csv*]
+} -result {1 {}}
+
+test montecarlo-run-replaces-csv {a run into a folder with earlier samples writes its own} -body {
+    set folder [earlier stale_pass]
+    set result [drawn -folder $folder -samples 2 -workers 1]
+    set handle [open [dict get $result csv] r]
+    set rows [split [string trim [read $handle]] \n]
+    close $handle
+    list [llength $rows] [lindex $rows 0] [glob -nocomplain -tails -directory $folder samples.csv*]
+} -result {3 seed,ohms samples.csv}
+
 cleanupTests

@@ -97,6 +97,27 @@ test multcheck-ron-inside {Ron 0.99 % apart either way passes} -body {
     list [failed {ron fingers} [expr {215.0 * 1.0099}]] [failed {ron mult} [expr {215.0 * 1.0099}]]
 } -result {{} {}}
 
+# No Ron ratio lands exactly 1 % from 1 in binary, so the limit itself is
+# tried at a tolerance of 25 %, where 250 and 150 against 200 are exact.
+test multcheck-ron-at-limit {Ron exactly the tolerance apart passes, either way} -setup {
+    set saved $ossamux::multcheck::ron_tolerance
+    set ossamux::multcheck::ron_tolerance 0.25
+} -body {
+    list [failed {ron fingers} 250.0 {ron mult} 200.0] [failed {ron fingers} 150.0 {ron mult} 200.0]
+} -cleanup {
+    set ossamux::multcheck::ron_tolerance $saved
+} -result {{} {}}
+
+test multcheck-ron-past-limit {Ron just past the tolerance fails, either way} -setup {
+    set saved $ossamux::multcheck::ron_tolerance
+    set ossamux::multcheck::ron_tolerance 0.25
+} -body {
+    list [llength [failed {ron fingers} 250.1 {ron mult} 200.0]] \
+        [llength [failed {ron fingers} 149.9 {ron mult} 200.0]]
+} -cleanup {
+    set ossamux::multcheck::ron_tolerance $saved
+} -result {1 1}
+
 test multcheck-ron-sixteen {a line that lost m reads 16 times the Ron and fails} -body {
     failed {ron mult} [expr {215.0 * 16}]
 } -match glob -result {{mean Ron of fingers 215 Ohm against mult 3440 Ohm*}}

@@ -82,6 +82,32 @@ test overlap-judge-deck-pick {a deck whose overlap_pc is the smaller charge fail
     failures [dict create ff_hot $wrong ss_cold [row 0.01 -0.01]]
 } -match glob -result {{ff_hot: the deck printed overlap_pc 0.02 *greater charge is -0.09}}
 
+# Each margin is 1e-5 of the charge plus 1e-12 pC. At 0.0566547 pC the two
+# printed figures below lie exactly that far from it in binary.
+test overlap-judge-margin-magnitude {an overlap_pc off by exactly its margin passes, past it fails} -body {
+    set pick [dict create overlap_pc 0.056654133452 overlap_signed_pc 0.0566547 \
+        old_high_pc 0.0566547 old_low_pc -0.01]
+    set past [dict replace $pick overlap_pc 0.05665413]
+    list [failures [dict create ff_hot $pick ss_cold [row 0.01 -0.01]]] \
+        [llength [failures [dict create ff_hot $past ss_cold [row 0.01 -0.01]]]]
+} -result {{} 1}
+
+test overlap-judge-margin-signed {an overlap_signed_pc off by exactly its margin passes, past it fails} -body {
+    set pick [dict create overlap_pc 0.0566547 overlap_signed_pc -0.056655266548 \
+        old_high_pc 0.01 old_low_pc -0.0566547]
+    set past [dict replace $pick overlap_signed_pc -0.05665527]
+    list [failures [dict create ff_hot [row 0.01 -0.01] ss_cold $pick]] \
+        [llength [failures [dict create ff_hot [row 0.01 -0.01] ss_cold $past]]]
+} -result {{} 1}
+
+test overlap-judge-margin-zero {with no charge the margin is 1e-12 pC, in both figures} -body {
+    set zero [row 0.0 0.0]
+    list [failures [dict create ff_hot [dict replace $zero overlap_pc 1e-12] \
+            ss_cold [dict replace $zero overlap_signed_pc -1e-12]]] \
+        [llength [failures [dict create ff_hot [dict replace $zero overlap_pc 2e-12] \
+            ss_cold [dict replace $zero overlap_signed_pc -2e-12]]]]
+} -result {{} 2}
+
 # ----------------------------------------------------------------------------
 # Greater magnitude
 # ----------------------------------------------------------------------------
@@ -172,6 +198,11 @@ test overlap-compare-outside {ratios just outside 25 % fail} -body {
         [dict get [ossamux::bench::compare 6.255 5.0 0.25] verdict]
 } -result {FAIL FAIL}
 
+test overlap-compare-limit {ratios of exactly 0.75 and 1.25 pass} -body {
+    list [dict get [ossamux::bench::compare 3.75 5.0 0.25] verdict] \
+        [dict get [ossamux::bench::compare 6.25 5.0 0.25] verdict]
+} -result {pass pass}
+
 test overlap-compare-factor {a factor of 2 either way fails} -body {
     list [dict get [ossamux::bench::compare 2.5 5.0 0.25] verdict] \
         [dict get [ossamux::bench::compare 10.0 5.0 0.25] verdict]
@@ -217,9 +248,32 @@ test overlap-run-hand {an early charge 20 times the hand value fails the run} -b
     list $status $message
 } -match glob -result {1 {hand check at ss_cold: measured 100.000 pC against * pC by hand}}
 
-test overlap-run-workers {more than three workers are refused} -body {
-    ossamux::overlap::run [file join $scratch workers] -workers 4
-} -returnCodes error -result {workers must be 1, 2 or 3, not '4'}
+test overlap-run-workers {a worker count below 0 is refused} -body {
+    ossamux::overlap::run [file join $scratch workers] -workers -1
+} -returnCodes error -result {workers must be a whole number, 0 for the default, not '-1'}
+
+test overlap-run-workers-garbled {a worker count that is no number is refused} -body {
+    ossamux::overlap::run [file join $scratch workers] -workers three
+} -returnCodes error -result {workers must be a whole number, 0 for the default, not 'three'}
+
+test overlap-run-workers-default {the default worker count is OSSAMUX_WORKERS, as in mc and bench} -body {
+    set saved [expr {[info exists ::env(OSSAMUX_WORKERS)] ? $::env(OSSAMUX_WORKERS) : ""}]
+    set ::env(OSSAMUX_WORKERS) 1
+    set folder [file join $scratch default_workers]
+    set handle [open [file join $scratch default_workers.txt] w]
+    catch {
+        ossamux::overlap::run $folder -corners {ss_cold ff_hot} -hand ss_cold -netlist $stub \
+            -bench [file join $cases overlap_pass.sp] -early [file join $cases overlap_early_far.sp] \
+            -channel $handle
+    }
+    close $handle
+    if {$saved eq ""} {
+        unset ::env(OSSAMUX_WORKERS)
+    } else {
+        set ::env(OSSAMUX_WORKERS) $saved
+    }
+    lsort [glob -nocomplain -tails -directory [file join $folder overlap_pass] worker_*]
+} -result worker_0
 
 test overlap-run-ss-cold {both decks at ss_cold: under the limit, and the hand check holds} -body {
     set handle [open [file join $scratch ss_cold.txt] w]

@@ -266,6 +266,14 @@ test pelgrom-ours-even {a draw that enters through abs fails} -body {
     ossamux::pelgrom::sigma_vth ourfet_even 2 0.5 1 $models
 } -returnCodes error -match glob -result {delvto of ourfet_even is not linear*}
 
+test pelgrom-closing-balanced {the closing parenthesis is found past an inner pair} -body {
+    ossamux::pelgrom::Closing {agauss ( 0 , ( 1 ) , 1 ) + 2} 1 here
+} -result 9
+
+test pelgrom-closing-unbalanced {a parenthesis that is never closed fails} -body {
+    ossamux::pelgrom::Closing {agauss ( 0 , ( 1 , 1 )} 1 {delvto of ourfet}
+} -returnCodes error -result {delvto of ourfet: unbalanced parentheses}
+
 # ----------------------------------------------------------------------------
 # Sizes
 # ----------------------------------------------------------------------------

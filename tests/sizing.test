@@ -161,6 +161,11 @@ test sizing-3.3 {less than a pair is one pair} -body {
     dict get [dict filter $sizes key nfet_w nfet_fingers pfet_w pfet_fingers]
 } -result {nfet_w 10 nfet_fingers 2 pfet_w 10 pfet_fingers 2}
 
+test sizing-3.12 {exactly one pair stays one pair, and just past it is two} -body {
+    set sizes [ossamux::sizing::resize $base 5 10 10.5 0 0]
+    dict get [dict filter $sizes key nfet_w nfet_fingers pfet_w pfet_fingers]
+} -result {nfet_w 10 nfet_fingers 2 pfet_w 20 pfet_fingers 4}
+
 test sizing-3.4 {dummies round to the nearest whole finger} -body {
     set sizes [ossamux::sizing::resize $base 5 160 250 82.4 127.6]
     dict get [dict filter $sizes key nfet_dummy* pfet_dummy*]

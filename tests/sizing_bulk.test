@@ -412,7 +412,7 @@ test sizing_bulk-6.8 {a log cut short fails} -body {
     set parsed [ossamux::ngspice::parse [read $handle]]
     close $handle
     ossamux::sizing::LeastBandwidth [dict get $parsed figures]
-} -returnCodes error -result {figure f3db_1250 is missing}
+} -returnCodes error -match glob -result {line 296: the log ends before ngspice's closing line *}
 
 test sizing_bulk-6.9 {a failed measure voids the log} -body {
     set handle [open [file join $cases sizing_bulk_bandwidth_failed.txt] r]

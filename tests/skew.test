@@ -82,6 +82,10 @@ test skew-worst-past-limit {a value just past the limit beats one at it} -body {
     ossamux::skew::worst {-150.0 150.1 12.0}
 } -result 150.1
 
+test skew-worst-tie {of two equal magnitudes the first is kept, in both orders} -body {
+    list [ossamux::skew::worst {-30.0 30.0}] [ossamux::skew::worst {30.0 -30.0}]
+} -result {-30.0 30.0}
+
 test skew-worst-empty {no values fail} -body {
     ossamux::skew::worst {}
 } -returnCodes error -result {no values to pick from}
@@ -288,11 +292,11 @@ test skew-phases {driver outputs of each gate} -body {
 } -result {{en en_b ben ben_b} {en en_b}}
 
 test skew-measures-parse {printed measures are read by name} -body {
-    ossamux::skew::measures [ossamux::ngspice::parse "sel_rising          =  1.100000e-09\nother = 3\n"] sel_rising
+    ossamux::skew::measures [ossamux::ngspice::parse "sel_rising          =  1.100000e-09\nother = 3\nNote: Simulation executed from .control section \n"] sel_rising
 } -result {sel_rising 1.100000e-09}
 
 test skew-measures-missing {a measure that was not printed fails} -body {
-    ossamux::skew::measures [ossamux::ngspice::parse "sel_rising = 1.1e-09\n"] {sel_rising ben_rising_50}
+    ossamux::skew::measures [ossamux::ngspice::parse "sel_rising = 1.1e-09\nNote: Simulation executed from .control section \n"] {sel_rising ben_rising_50}
 } -returnCodes error -result {figure ben_rising_50 is missing}
 
 test skew-measures-garbled {a measure printed as no number fails} -body {
@@ -300,7 +304,7 @@ test skew-measures-garbled {a measure printed as no number fails} -body {
 } -returnCodes error -match glob -result {*figure ben_b_rising_50 is not a finite number: 'failed'}
 
 test skew-measures-twice {a measure printed twice fails} -body {
-    ossamux::skew::measures [ossamux::ngspice::parse "sel_rising = 1.1e-09\nsel_rising = 1.2e-09\n"] sel_rising
+    ossamux::skew::measures [ossamux::ngspice::parse "sel_rising = 1.1e-09\nsel_rising = 1.2e-09\nNote: Simulation executed from .control section \n"] sel_rising
 } -returnCodes error -result {measure sel_rising is printed 2 times}
 
 test skew-waveform-read {a wrdata file is read by column name} -body {
@@ -367,6 +371,22 @@ test skew-wave-file {the waveform lies beside the run's log} -body {
 test skew-simulate-missing {a deck that is not there fails before any run} -body {
     ossamux::skew::simulate [file join $scratch runs] [list [file join $scratch no_such.sp]]
 } -returnCodes error -match glob -result {deck * cannot be read}
+
+test skew-simulate-workers {the default worker count is OSSAMUX_WORKERS, as in mc and bench} -body {
+    set decks {}
+    foreach name {first second} {
+        lappend decks [write $name.sp "* $name\nv1 top 0 1\nr1 top 0 1k\n.control\nset num_threads=1\nop\nlet amps = -i(v1)\nprint amps\n.endc\n.end\n"]
+    }
+    set saved [expr {[info exists ::env(OSSAMUX_WORKERS)] ? $::env(OSSAMUX_WORKERS) : ""}]
+    set ::env(OSSAMUX_WORKERS) 1
+    set status [catch {ossamux::skew::simulate [file join $scratch workers] $decks} message]
+    if {$saved eq ""} {
+        unset ::env(OSSAMUX_WORKERS)
+    } else {
+        set ::env(OSSAMUX_WORKERS) $saved
+    }
+    list $status [lsort [glob -nocomplain -tails -directory [file join $scratch workers] worker_*]]
+} -result {0 worker_0}
 
 # ----------------------------------------------------------------------------
 # Ports and decks

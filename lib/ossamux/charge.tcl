@@ -20,7 +20,8 @@ namespace eval ::ossamux::charge {
     variable level    0.9
     variable channel  0
     variable channels 8
-    variable workers  2
+    # 0 takes OSSAMUX_WORKERS or one worker a core, as mc and bench do
+    variable workers  0
 
     # A factor of 2 either way and a swapped sign lie outside this band.
     variable tolerance 0.4
@@ -772,8 +773,8 @@ proc ::ossamux::charge::run {folder args} {
         dict set options $key $value
     }
     set count [dict get $options -workers]
-    if {![string is integer -strict $count] || $count < 1 || $count > 2} {
-        return -code error "workers must be 1 or 2, not '$count'"
+    if {![string is integer -strict $count] || $count < 0} {
+        return -code error "workers must be a whole number, 0 for the default, not '$count'"
     }
     set at [dict get $options -corner]
     set vin [dict get $options -level]

@@ -37,9 +37,36 @@ proc ::ossamux::deck::parse {text {source bench}} {
     set inside 0
     set blocks 0
     set number 1
+    set card ""
+    set command ""
     foreach line [lrange $lines 1 end] {
         incr number
-        set word [string tolower [lindex [string trim $line] 0]]
+        set trimmed [string trim $line]
+
+        # '*#' lines, which ngspice runs as control commands
+        if {[string range $trimmed 0 1] eq "*#"} {
+            set fault [Command [Uncommented [string range $trimmed 2 end] 1] ""]
+            if {$fault ne ""} {
+                return -code error "$source:$number: $fault"
+            }
+        }
+
+        # comments
+        set plain [Uncommented $trimmed $inside]
+        if {$plain eq "" || [string index $plain 0] in {* # $}} {
+            if {$inside} {
+                lappend control $line
+            } else {
+                lappend body $line
+            }
+            continue
+        }
+
+        set word ""
+        if {[string index $plain 0] ne "+"} {
+            regexp {^\S+} $plain word
+            set word [string tolower $word]
+        }
         if {$word eq ".end"} {
             break
         }
@@ -58,29 +85,134 @@ proc ::ossamux::deck::parse {text {source bench}} {
             set inside 0
             continue
         }
+
+        # A continuation line belongs to the card above it, across comments.
+        # The deck writer moves the control block to the end, so a body line
+        # after .endc continues the card before .control, and one with no
+        # card above it would continue a line of the writer.
+        if {$word eq ""} {
+            set above [expr {$inside ? $command : $card}]
+            if {$above eq ""} {
+                return -code error "$source:$number: a continuation line needs a line\
+                    of the bench above it: '$plain'"
+            }
+        } elseif {$inside} {
+            set command $word
+        } else {
+            set card $word
+        }
         if {$inside} {
+            set fault [Command $plain $command]
             lappend control $line
-            continue
+        } else {
+            set fault [Card $plain $card]
+            lappend body $line
         }
-        if {$word in {.lib .temp}} {
-            return -code error "$source:$number: a bench must not carry '$word', the deck writer sets it"
+        if {$fault ne ""} {
+            return -code error "$source:$number: $fault"
         }
-        if {[string index [string trim $line] 0] ne "*"
-                && [regexp -nocase {mc_mm_switch|mc_pr_switch|^\s*\.param\s+vdd\s*=} $line]} {
-            return -code error "$source:$number: a bench must not set the supply or the variation switches: '[string trim $line]'"
-        }
-        lappend body $line
     }
     if {$inside} {
         return -code error "$source: .control without .endc"
     }
-    foreach line $control {
-        set word [string tolower [lindex [string trim $line] 0]]
-        if {$word in {setseed reset quit exit}} {
-            return -code error "$source: the control block must not use '$word', the deck writer does"
+    return [dict create title $title body $body control $control]
+}
+
+# Line without its end-of-line comment. ngspice ends a netlist line at ';',
+# '//' or a '$' after a blank. In the control block a '$' must be followed
+# by a blank as well, because '$name' gives the value of a variable there.
+proc ::ossamux::deck::Uncommented {line inside} {
+    if {$inside} {
+        set pattern {;|//|\s\$(?=\s|$)}
+    } else {
+        set pattern {;|//|\s\$}
+    }
+    if {[regexp -indices $pattern $line where]} {
+        set line [string range $line 0 [lindex $where 0]-1]
+    }
+    return [string trim $line]
+}
+
+# Fault of one netlist line (card is the word of the line it continues), or ""
+proc ::ossamux::deck::Card {line card} {
+    set rest $line
+    if {[string index $line 0] eq "+"} {
+        set rest [string range $line 1 end]
+    } elseif {[regexp {^(\.lib|\.temp)} $card]} {
+        return "a bench must not carry '$card', the deck writer sets it"
+    } elseif {[string match .inc* $card]} {
+        # an included file would escape every check of this parser
+        return "a bench must not carry '$card', the deck writer includes the netlists"
+    }
+
+    # ngspice takes any card name that starts with .param or .opt
+    if {[regexp -nocase {mc_mm_switch|mc_pr_switch} $line]
+            || ([string match .param* $card] && [Sets $rest vdd])} {
+        return "a bench must not set the supply or the variation switches: '$line'"
+    }
+    if {[string match .opt* $card]} {
+        return [Option $line $rest]
+    }
+    return ""
+}
+
+# Fault of one control line (card is the command of the line it continues), or ""
+proc ::ossamux::deck::Command {line card} {
+    set rest $line
+    if {[string index $line 0] eq "+"} {
+        set rest [string range $line 1 end]
+    } else {
+        regexp {^(\S*)(.*)$} $line -> card rest
+        set card [string tolower $card]
+        if {$card in {setseed reset quit exit}} {
+            return "the control block must not use '$card', the deck writer does"
+        }
+
+        # a sourced file and an alias would escape every check of this parser
+        if {$card in {source alias}} {
+            return "the control block must not use '$card', which hides commands from the deck writer"
+        }
+        if {$card eq "echo" && [regexp {^\s*"?@sample\M} $rest]} {
+            return "the control block must not echo '@sample', the deck writer marks the samples"
         }
     }
-    return [dict create title $title body $body control $control]
+
+    if {[regexp -nocase {mc_mm_switch|mc_pr_switch} $line]
+            || ($card eq "alterparam" && [Sets $rest vdd])} {
+        return "a bench must not set the supply or the variation switches: '$line'"
+    }
+    if {$card in {option options set}} {
+        return [Option $line $rest]
+    }
+    return ""
+}
+
+# Whether text assigns name, as in "name=1" or "a=1, name = 2"
+proc ::ossamux::deck::Sets {text name} {
+    return [regexp -nocase "(^|\[\\s,\])$name\\s*=(?!=)" $text]
+}
+
+# Fault of option assignments that the kit, the corner or the deck writer
+# own. tnom is refused with temp, because the option moves the nominal
+# temperature of every kit model that does not give its own.
+proc ::ossamux::deck::Option {line text} {
+    foreach {name reason} {
+        temp       {the corner sets the temperature}
+        tnom       {the kit sets the nominal temperature}
+        scale      {the kit sets the scale}
+        seed       {the deck writer seeds each sample}
+        rndseed    {the deck writer seeds each sample}
+        ngbehavior {the runner sets the compatibility mode}
+    } {
+        if {[Sets $text $name]} {
+            return "a bench must not set $name, $reason: '$line'"
+        }
+    }
+    if {[regexp -nocase {(^|[\s,])num_threads\s*=\s*([^\s,]*)} $text -> _ count]
+            && $count ne "1"} {
+        return "a bench must not set num_threads to '$count', every run uses one thread: '$line'"
+    }
+    return ""
 }
 
 # ----------------------------------------------------------------------------

@@ -14,7 +14,8 @@ namespace eval ::ossamux::energy {
 
     variable corner  tt
     variable level   0.9
-    variable workers 2
+    # 0 takes OSSAMUX_WORKERS or one worker a core, as mc and bench do
+    variable workers 0
 
     # subckt       device       branch
     variable branches {

@@ -168,15 +168,17 @@ proc ::ossamux::montecarlo::run {args} {
             -kit [dict get $options -kit] -library [dict get $options -library]]
         incr index
     }
+    # a run that fails must not leave the samples of an earlier run behind
     set folder [dict get $options -folder]
+    set csv [file join $folder samples.csv]
+    file delete $csv $csv.partial
     set results [ossamux::ngspice::run $folder $jobs -workers $workers]
 
     set figures [dict get $options -figures]
     set table [collect $parts $results $figures]
 
     set order [lsort -integer [dict keys $table]]
-    set csv [file join $folder samples.csv]
-    set handle [open $csv w]
+    set handle [open $csv.partial w]
     puts $handle [join [concat seed $figures] ,]
     foreach seed $order {
         set row [list $seed]
@@ -186,6 +188,7 @@ proc ::ossamux::montecarlo::run {args} {
         puts $handle [join $row ,]
     }
     close $handle
+    file rename -force $csv.partial $csv
 
     set statistics [dict create]
     if {[llength $order] >= 2} {

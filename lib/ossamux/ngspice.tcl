@@ -13,7 +13,10 @@ namespace eval ::ossamux::ngspice {
         set ng_nomodcheck
     }
 
-    # Lines that void a run. ngspice exits 0 after most of them.
+    # Lines that void a run. ngspice exits 0 after most of them. A singular
+    # matrix that gmin stepping then solves is no fault. Failed source
+    # stepping is one even when the transient op after it settles, because
+    # such an operating point was found by none of the plain methods.
     variable faults {
         {^\s*error\M}
         {\merror:}
@@ -26,10 +29,23 @@ namespace eval ::ossamux::ngspice {
         {no such vector}
         {no such command available}
         {checkvalid: vector .* is not available}
+        {source stepping failed}
+        {\m(dc|transient) solution failed}
+        {operating point failed}
+        {simulation interrupted due to error}
+        {can't find device}
+        {iteration limit reached}
+        {non-convergence}
+        {is not a valid \w+ instance line}
+        {redefinition of \.subckt}
+        {illegal continuation line}
     }
 
-    # figure lines may carry the from=, to=, at=, targ= and trig= fields of meas
-    variable trailer {^(\s+[a-z]+=\s*\S+)*\s*$}
+    # closing line of a batch run whose control block ran to its end
+    variable ending {^Note: Simulation executed from \.control section\s*$}
+
+    # fields that meas prints after a value
+    variable fields {at from to with targ trig}
 
     variable state
 }
@@ -191,26 +207,49 @@ proc ::ossamux::ngspice::Ended {id place name log channel} {
 # ----------------------------------------------------------------------------
 
 # Figures of a log: lines "name = number" before the first sample marker,
-# and those of each sample after its "@sample K" marker
+# and those of each sample after its "@sample K" marker. The log must hold
+# ngspice's closing line.
 proc ::ossamux::ngspice::parse {text} {
     variable faults
-    variable trailer
+    variable ending
 
+    if {[string trim $text] eq ""} {
+        return -code error "the log is empty"
+    }
     set plain [dict create]
     set samples [dict create]
     set order {}
     set seed ""
+    set ended 0
     set number 0
+    set last 0
     foreach line [split $text \n] {
         incr number
+        set shown [string trim $line]
+        if {$shown ne ""} {
+            set last $number
+        }
         foreach pattern $faults {
             if {[regexp -nocase $pattern $line]} {
-                return -code error "line $number: '[string trim $line]'"
+                return -code error "line $number: '$shown'"
             }
         }
-        if {[regexp {^@sample\s+(\S+)\s*$} $line -> seed]} {
+        if {[regexp $ending $line]} {
+            set ended 1
+            continue
+        }
+
+        # sample markers
+        if {[string match -nocase *@sample* $line]} {
+            if {![regexp {^\s*@sample\s+(\S+)\s*$} $line -> seed]} {
+                return -code error "line $number: sample marker not understood: '$shown'"
+            }
             if {![string is integer -strict $seed]} {
                 return -code error "line $number: sample marker '$seed' is not a whole number"
+            }
+            if {![regexp {^[1-9][0-9]*$} $seed]} {
+                return -code error "line $number: sample marker '$seed' is not written as a\
+                    whole number above 0: '$shown'"
             }
             if {[dict exists $samples $seed]} {
                 return -code error "line $number: sample $seed is given twice"
@@ -219,17 +258,32 @@ proc ::ossamux::ngspice::parse {text} {
             lappend order $seed
             continue
         }
+
+        # figures
         if {![regexp {^\s*(\S+)\s*=\s*(\S*)(.*)$} $line -> name value rest]} {
+            if {[regexp {^\s*[A-Za-z_]\w*\s+[A-Za-z_]\w*=} $line]} {
+                return -code error "line $number: figure line not understood: '$shown'"
+            }
             continue
         }
+        if {[string first \" $line] >= 0} {
+            return -code error "line $number: figure line holds quotes: '$shown'"
+        }
         if {![regexp {^[A-Za-z_]\w*$} $name]} {
-            return -code error "line $number: '$name' is no figure name: '[string trim $line]'"
+            return -code error "line $number: '$name' is no figure name: '$shown'"
         }
         if {![Number $value]} {
             return -code error "line $number: figure $name is not a finite number: '$value'"
         }
-        if {![regexp -nocase $trailer $rest]} {
-            return -code error "line $number: figure $name is followed by '[string trim $rest]'"
+        set fields [Fields $rest]
+        if {[llength $fields] == 1} {
+            return -code error "line $number: figure $name is followed by '[lindex $fields 0]'"
+        }
+        foreach {key field} $fields {
+            if {![Number $field]} {
+                return -code error "line $number: figure $name has $key= '$field',\
+                    not a finite number: '$shown'"
+            }
         }
         if {$seed eq ""} {
             dict lappend plain $name $value
@@ -241,14 +295,41 @@ proc ::ossamux::ngspice::parse {text} {
             dict set samples $seed $name [lappend values $value]
         }
     }
+    if {!$ended} {
+        set shown [string trim [lindex [split $text \n] $last-1]]
+        return -code error "line $last: the log ends before ngspice's closing line\
+            'Note: Simulation executed from .control section': '$shown'"
+    }
     return [dict create figures $plain samples $samples order $order]
 }
 
+# meas fields after a figure's value as pairs of key and value, or the
+# rest alone where it holds anything else
+proc ::ossamux::ngspice::Fields {rest} {
+    variable fields
+    set pairs {}
+    set text [string trim $rest]
+    while {$text ne ""} {
+        if {![regexp {^([A-Za-z]+)=\s*(\S*)\s*(.*)$} $text -> key value text]
+                || $key ni $fields} {
+            return [list [string trim $rest]]
+        }
+        lappend pairs $key $value
+    }
+    return $pairs
+}
+
+# Tcl also takes 0x10 and 0b101, reads 010 as octal 8 and 1e999 as Inf, so
+# only plain decimal numbers that stay finite pass
 proc ::ossamux::ngspice::Number {value} {
-    if {![string is double -strict $value]} {
+    if {![regexp {^[-+]?([0-9]+(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
+            || [regexp {^[-+]?0[0-9]+$} $value]} {
         return 0
     }
-    return [expr {![regexp -nocase {nan|inf} $value]}]
+    if {[catch {expr {double($value)}} number]} {
+        return 0
+    }
+    return [expr {![regexp -nocase {inf|nan} $number]}]
 }
 
 # Values of the named figures; each must be present

@@ -14,7 +14,8 @@ namespace eval ::ossamux::overlap {
     variable limit_pc    0.1
     variable corners     {ff_hot ss_cold}
     variable hand_corner ss_cold
-    variable workers     3
+    # 0 takes OSSAMUX_WORKERS or one worker a core, as mc and bench do
+    variable workers     0
 
     # A factor of 2 either way lies outside this band. The hand value leaves
     # out the slew of out at the start of the overlap, so it reads about 20 %
@@ -256,8 +257,8 @@ proc ::ossamux::overlap::run {folder args} {
         dict set options $key $value
     }
     set count [dict get $options -workers]
-    if {![string is integer -strict $count] || $count < 1 || $count > 3} {
-        return -code error "workers must be 1, 2 or 3, not '$count'"
+    if {![string is integer -strict $count] || $count < 0} {
+        return -code error "workers must be a whole number, 0 for the default, not '$count'"
     }
     set chosen [dict get $options -corners]
     set corner [dict get $options -hand]

@@ -13,7 +13,8 @@ namespace eval ::ossamux::sampled {
     variable limit      0.707
     variable corners    {ss_hot ss_cold}
     variable frequency  100e6
-    variable workers    2
+    # 0 takes OSSAMUX_WORKERS or one worker a core, as mc and bench do
+    variable workers    0
 
     # The held gain of the schematic reads about 1 % under the first-order
     # gain of its own AC bandwidth. A bandwidth off by a factor of 2 moves

@@ -77,14 +77,21 @@ proc ::ossamux::sizes::load {path} {
     variable schema
     variable pairs
 
-    if {![file readable $path]} {
+    if {![file isfile $path] || ![file readable $path]} {
         return -code error "sizes file $path cannot be read"
     }
     set handle [open $path r]
     set text [read $handle]
     close $handle
 
+    set limits [dict create]
+    foreach {key kind least greatest} $schema {
+        dict set limits $key [list $kind $least $greatest]
+    }
+
+    # rows, each value checked on its own line
     set sizes [dict create]
+    set rows [dict create]
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -92,55 +99,98 @@ proc ::ossamux::sizes::load {path} {
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
         }
-        if {[llength $line] != 2} {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 2} {
             return -code error "$path:$number: expected a name and a value, got '$line'"
         }
-        lassign $line key value
-        if {![dict exists $schema $key]} {
+        lassign $words key value
+        if {![dict exists $limits $key]} {
             return -code error "$path:$number: unknown size '$key'"
         }
         if {[dict exists $sizes $key]} {
             return -code error "$path:$number: size '$key' given twice"
         }
+        set fault [Check $key $value {*}[dict get $limits $key]]
+        if {$fault ne ""} {
+            return -code error "$path:$number: size '$key' $fault"
+        }
         dict set sizes $key $value
+        dict set rows $key $number
     }
 
-    foreach {key kind least greatest} $schema {
+    foreach key [dict keys $limits] {
         if {![dict exists $sizes $key]} {
             return -code error "$path: size '$key' is missing"
         }
-        set value [dict get $sizes $key]
-        if {![string is double -strict $value]} {
-            return -code error "$path: size '$key' is not a number: '$value'"
-        }
-        if {$kind in {count stages} && ![string is integer -strict $value]} {
-            return -code error "$path: size '$key' must be a whole number: '$value'"
-        }
-        if {$value < $least || $value > $greatest} {
-            return -code error "$path: size '$key' = $value lies outside $least to $greatest"
-        }
-        if {$kind eq "length" && ![OnGrid $value]} {
-            return -code error "$path: size '$key' = $value is off the 5 nm grid"
-        }
     }
 
+    # widths split into fingers
     foreach {width count} $pairs {
         set w [dict get $sizes $width]
         set n [dict get $sizes $count]
+        set place $path:[dict get $rows $width]
+        set units [Thousandths $w]
         if {$n == 0} {
-            if {$w != 0} {
-                return -code error "$path: '$width' = $w needs '$count' above 0"
+            if {$units != 0} {
+                return -code error "$place: '$width' = $w needs '$count' above 0"
             }
             continue
         }
-        if {![OnGrid [expr {double($w) / $n}]]} {
-            return -code error "$path: '$width' = $w in $n fingers is off the 5 nm grid"
+        if {$units eq "" || $units % (5 * $n) != 0} {
+            return -code error "$place: '$width' = $w in $n fingers is off the 5 nm grid"
         }
-        if {$w / double($n) < 0.42} {
-            return -code error "$path: '$width' = $w in $n fingers is under 0.42 um a finger"
+        if {$units < 420 * $n} {
+            return -code error "$place: '$width' = $w in $n fingers is under 0.42 um a finger"
         }
     }
     return $sizes
+}
+
+# Fault of one value against its kind and range, or an empty string. Values
+# are written into the netlists as they stand, so each must be a plain
+# decimal (0.42, 36). Tcl reads 036 as octal where ngspice reads 36, and NaN
+# passes every range check. A sign is taken only where the range goes below
+# zero.
+proc ::ossamux::sizes::Check {key value kind least greatest} {
+    variable pairs
+
+    set pattern {^(0|[1-9][0-9]*)(\.[0-9]+)?$}
+    if {$least < 0} {
+        set pattern {^-?(0|[1-9][0-9]*)(\.[0-9]+)?$}
+    }
+    if {![regexp $pattern $value -> whole fraction]} {
+        if {[string is double -strict $value]} {
+            return "is not a plain decimal: '$value'"
+        }
+        return "is not a number: '$value'"
+    }
+    if {$kind in {count stages} && $fraction ne ""} {
+        return "must be a whole number: '$value'"
+    }
+    if {$value < $least || $value > $greatest} {
+        return "= $value lies outside $least to $greatest"
+    }
+
+    # paired widths are held to the grid a finger at a time
+    set single [expr {$kind eq "width" && $key ni [dict keys $pairs]}]
+    if {$kind eq "length" || $single} {
+        set units [Thousandths $value]
+        if {$units eq "" || $units % 5 != 0} {
+            return "= $value is off the 5 nm grid"
+        }
+    }
+    return ""
+}
+
+# Plain decimal in whole nm, or an empty string when it is finer than 1 nm
+proc ::ossamux::sizes::Thousandths {value} {
+    regexp {^([0-9]+)(?:\.([0-9]+))?$} $value -> whole fraction
+    set fraction [string trimright $fraction 0]
+    if {[string length $fraction] > 3} {
+        return ""
+    }
+    set fraction [string range ${fraction}000 0 2]
+    return [expr {[scan $whole %d] * 1000 + [scan $fraction %d]}]
 }
 
 # Width of one finger, rounded to the grid
@@ -150,11 +200,6 @@ proc ::ossamux::sizes::finger {sizes width count} {
         return 0
     }
     return [format %.3f [expr {round(200.0 * [dict get $sizes $width] / $n) / 200.0}]]
-}
-
-proc ::ossamux::sizes::OnGrid {value} {
-    set steps [expr {$value * 200.0}]
-    return [expr {abs($steps - round($steps)) < 1e-6}]
 }
 
 package provide ossamux::sizes 0.1

@@ -827,7 +827,8 @@ proc ::ossamux::sizing::run {table base folder {workers 0} {body rail}} {
 # ----------------------------------------------------------------------------
 
 # Rewrites the switch rows of a sizes file, the plain or the bulk-switched
-# ones, and keeps every other line
+# ones, and keeps every other line. The text goes to a temporary file beside
+# the target and replaces the target only once the sizes reader takes it.
 proc ::ossamux::sizing::write_sizes {source target sizes {body rail}} {
     set prefix [Prefix $body]
     set handle [open $source r]
@@ -837,11 +838,15 @@ proc ::ossamux::sizing::write_sizes {source target sizes {body rail}} {
         pfet_dummy_w pfet_dummy_fingers} {string cat $prefix $key}]
     set lines {}
     set seen {}
+    set number 0
     foreach line [split [string trimright $text \n] \n] {
+        incr number
         set key ""
         regexp {^\s*(\S+)} $line -> key
         if {$key in $keys} {
-            regexp {^(\s*\S+\s+)} $line -> lead
+            if {![regexp {^(\s*\S+\s+)\S} $line -> lead]} {
+                return -code error "$source:$number: row of $key has no value"
+            }
             set line "$lead[dict get $sizes $key]"
             lappend seen $key
         }
@@ -853,10 +858,26 @@ proc ::ossamux::sizing::write_sizes {source target sizes {body rail}} {
         }
     }
     file mkdir [file dirname $target]
-    set handle [open $target w]
-    puts $handle [join $lines \n]
-    close $handle
-    ossamux::sizes::load $target
+    set temporary [file join [file dirname $target] .[file tail $target].[pid]]
+    if {[catch {
+        set handle [open $temporary w]
+        puts $handle [join $lines \n]
+        close $handle
+    } message]} {
+        catch {close $handle}
+        file delete -- $temporary
+        return -code error "$target left as it was: $message"
+    }
+
+    # the reader checks the new rows before the target is replaced
+    if {[catch {ossamux::sizes::load $temporary} message]} {
+        file delete -- $temporary
+        return -code error "$target left as it was: [string map [list $temporary "new $target"] $message]"
+    }
+    if {[catch {file rename -force -- $temporary $target} message]} {
+        file delete -- $temporary
+        return -code error "$target left as it was: $message"
+    }
     return $target
 }
 

@@ -192,7 +192,7 @@ proc ::ossamux::skew::deck {corner kind driver load folder style} {
 
 # One batch in FOLDER, each deck a job named after its file. Returns the
 # runner's figures of each job.
-proc ::ossamux::skew::simulate {folder decks {workers 3}} {
+proc ::ossamux::skew::simulate {folder decks {workers 0}} {
     set jobs {}
     foreach deck $decks {
         if {![file readable $deck]} {

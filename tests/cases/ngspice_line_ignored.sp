@@ -1,0 +1,12 @@
+* resistor line without its value, which ngspice drops
+v1 a 0 1
+r1 a k
+r2 k 0 1k
+r3 a k 1k
+.control
+set num_threads=1
+op
+let vk = v(k)
+echo "vk = $&vk"
+.endc
+.end

@@ -8,12 +8,12 @@ The bulk-switched channel (tg_switch with its body switches, and gate_driver wit
 
 ## 2 Commands
 
-The two commands for a new machine are given in the following table.
+The two commands for a new machine are given in the following table. Both expect the sky130A kit under `PDK_ROOT`, which defaults to `/opt/pdk` and is exported to Magic and ngspice. `make` stops with a message naming `PDK_ROOT` when no sky130A lies under it.
 
 | Command     | Action                                                                                       |
 |-------------|----------------------------------------------------------------------------------------------|
 | `make`      | writes the netlists, builds every layout into `build/`, extracts them and runs the phase-skew characterisation |
-| `make test` | builds every layout and netlist from source, runs the unit tests, the own checks, the cross-check with its tests and `signoff run signoff/ossamux.toml`, holds the tool's Monte Carlo to sign-off's mismatch sigma, prints `signoff/pending` and ends on a line 'N passed, N failed' |
+| `make test` | builds every layout and netlist from source, runs the unit tests, the own checks, the cross-check with its tests and `signoff run signoff/ossamux.toml`, holds the tool's Monte Carlo to sign-off's mismatch sigma and prints `signoff/pending`; each step prints a line with its name as it starts, and the run ends on the sign-off verdict with the number of pending rows and then a line 'N passed, N failed', in which SIGNOFF OPEN is counted neither passed nor failed |
 
 `.ci/run` installs the Debian packages the project uses and calls `make test`.
 
@@ -22,13 +22,13 @@ Further commands are given in the following table.
 | Command                                      | Action                                                                   |
 |----------------------------------------------|--------------------------------------------------------------------------|
 | `make check-loader`                          | runs the loader check: 40 tt_mm samples of two identical nfet_01v8 and two identical pfet_01v8 against the Pelgrom estimate of the kit's coefficients, one seed run again, two seeds compared and a missing section asked for; the last line is `check-loader: pass` or names each broken rule |
-| `tclsh bin/ossamux mc BENCH -figures NAMES`  | runs BENCH over fixed seeds on every core (`-samples`, `-first`, `-corner`, `-variation mismatch` or `global`, `-netlist`, `-workers`, `-out`) and prints each figure's count, mean, sigma, least and greatest; the samples go to `build/mc/BENCH/samples.csv` |
-| `make mc-speed`                              | the Monte Carlo benchmark against the forum thread's single-process reset loop; writes `doc/reports/mc_speed.rst` |
+| `tclsh bin/ossamux mc BENCH -figures NAMES`  | runs BENCH over fixed seeds on every core (`-samples`, `-first`, `-corner`, `-variation mismatch` or `global`, `-netlist`, `-workers`, `-out`) and prints each figure's count, mean, sigma, least and greatest; the samples go to `build/mc/BENCH/samples.csv`, which a run removes first and writes only when every sample is read |
+| `make mc-speed`                              | the Monte Carlo benchmark against the forum thread's single-process reset loop; writes `doc/reports/mc_speed.rst`, which gives the core count and the worker count apart |
 | `make skew`                                  | the phase-skew characterisation and body trails of the schematic gate_driver, and the phase skew of the extracted plain driver and channel |
-| `tclsh bin/ossamux bench BENCH -netlist PATH -figures NAMES` | runs a sign-off bench through the tool's loader (`-corner tt,ss_hot`, `-workers`, `-out`) and prints each figure |
+| `tclsh bin/ossamux bench BENCH -netlist PATH -figures NAMES` | runs a sign-off bench through the tool's loader (`-corner tt,ss_hot`, `-workers`, `-out`) and prints each figure, which the bench must print exactly once a corner |
 | `make check-bodies`                          | holds the current into the selected pin of the bulk-switched mux8, with out at the pin level, under 10 nA at tt, ss_hot and ff_hot |
 | `make overlap`                               | the overlap bench at ff_hot and ss_cold, with its hand check on a copy whose new select rises 1 ns early |
-| `make check-mult`                            | runs a fingered channel, the same channel as repeated fingers and a copy without mult over seeds 1 to 40 |
+| `make check-mult`                            | runs a fingered channel, the same channel as repeated fingers and a copy without mult over seeds 1 to 40; it fails at these seeds, as its row in `signoff/pending` says, because the two sigmas lie 1.570 apart against the 40-sample bound of 1.375 |
 | `make bulk-runs`                             | the ron, bandwidth, pedestal and overlap benches on the bulk-switched and the plain gate at tt, ss_hot and ss_cold, into `build/bulk/figures.txt` |
 | `make fit`                                   | fits the hand equations' parameters at the four corners from single-device runs and writes `lib/ossamux/fit_table.txt` |
 | `make size`                                  | proposes the switch sizes from the equations, refines them in three sweep rounds on the schematic, and writes the switch rows of `cells/sizes.txt` and `doc/reports/sizing.rst` |
@@ -42,7 +42,7 @@ Further commands are given in the following table.
 | `make crosscheck`                            | runs every bench at tt through the tool (mismatch over seeds 1 to 40) into `build/crosscheck` and recomputes each figure with numpy from the log and the wrdata file of the same run; prints each figure's difference and fails outside its tolerance, which `crosscheck/tolerances.py` lists with its reason |
 | `make crosscheck-tests`                      | the cross-check's pytest suite on waveforms that its tests write |
 
-`OSSAMUX_WORKERS` sets the number of ngspice workers, one thread each; without it there is one worker for each core. A bench for `mc` holds a title line, the circuit and at most one control block, and leaves the models, `.temp`, the supply `vdd`, the seeds and `reset` to the deck writer, which refuses a bench that sets them.
+`OSSAMUX_WORKERS` sets the number of ngspice workers of every subcommand, one thread each; without it there is one worker for each core, and no subcommand starts more workers than it has runs. `-figures` takes the figure names split by commas and without spaces (`-figures ron_delta_pct,ron0_ohm`), in `mc` and in `bench` alike. A bench for `mc` holds a title line, the circuit and at most one control block, and leaves the models, `.temp`, the supply `vdd`, the seeds and `reset` to the deck writer, which refuses a bench that sets them.
 
 ## 3 Tools
 
