@@ -11,17 +11,15 @@ package require ossamux::pelgrom
 
 set out     [file join $root build mc_speed]
 set report  [file join $root doc reports mc_speed.rst]
+set known 1
 foreach {key value} $argv {
     switch -- $key {
         -out    { set out $value }
         -report { set report $value }
-        default {
-            puts stderr "usage: mc_speed.tcl \[-out FOLDER\] \[-report PATH\]"
-            exit 2
-        }
+        default { set known 0 }
     }
 }
-if {[llength $argv] % 2} {
+if {[llength $argv] % 2 || !$known} {
     puts stderr "usage: mc_speed.tcl \[-out FOLDER\] \[-report PATH\]"
     exit 2
 }
