@@ -22,7 +22,7 @@ CELLS    := tg_switch gate_driver mux_channel mux8 pad_cell ossamux \
             plain_switch plain_driver plain_channel
 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
-GDS      := build/gds/plain_driver.gds build/gds/plain_channel.gds
+GDS      := build/gds/gate_driver.gds
 
 # a rule that fails leaves no output behind to pass as up to date
 .DELETE_ON_ERROR:
@@ -45,9 +45,9 @@ $(NETLISTS) &: $(SIZES) $(LIB) bin/ossamux
 
 gds: $(GDS)
 
-# The layouts draw the plain gate (plain_driver, plain_channel) until the
-# bulk-switched channel is drawn.
-build/gds/plain_driver.gds: layout/gate_driver.tcl layout/common.tcl $(SIZES) $(LIB)
+# The bulk-switched driver is drawn. plain_channel still places the plain
+# driver and waits for the bulk-switched channel.
+build/gds/gate_driver.gds: layout/gate_driver.tcl layout/common.tcl $(SIZES) $(LIB)
 	@mkdir -p build/log
 	rm -f $@
 	$(MAGIC) layout/gate_driver.tcl </dev/null >build/log/gate_driver.log 2>&1 || (tail -20 build/log/gate_driver.log; exit 1)

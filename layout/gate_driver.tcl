@@ -1,11 +1,11 @@
 # ----------------------------------------------------------------------------
-# gate_driver.tcl    Layout of the plain gate driver, plain_driver
+# gate_driver.tcl    Layout of the bulk-switched gate driver
 # ----------------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 namespace eval ::gate_driver {
-    variable sizes [ossamux::sizes::load $::layout::sizes_file]
+    variable sizes
 
     # Fixed geometry (um)
     variable margin     0.30
@@ -18,6 +18,7 @@ namespace eval ::gate_driver {
     variable pad        0.165
     variable via_half   0.13
     variable pin_half   0.30
+    variable tap_reach  14.915
 
     # Filled in by Plan
     variable length
@@ -27,6 +28,7 @@ namespace eval ::gate_driver {
     variable width
     variable low_band
     variable high_band
+    variable pin_band
 }
 
 proc ::gate_driver::Snap {value} {
@@ -51,19 +53,34 @@ proc ::gate_driver::Plan {} {
     variable tap_high
     variable diff_space
     variable middle
+    variable tap_reach
     variable low_band
     variable high_band
+    variable pin_band
 
+    # read inside the run, so that a bad sizes file fails Magic's exit status
+    set sizes [ossamux::sizes::load $::layout::sizes_file]
     if {[dict get $sizes pass_fingers] != 1} {
         return -code error "gate_driver layout draws a pass gate of one finger, sizes ask for [dict get $sizes pass_fingers]"
     }
+    if {[dict get $sizes body_release_offset] != 1} {
+        return -code error "gate_driver layout draws the body phases from the opposite gate phases (body_release_offset 1), sizes ask for [dict get $sizes body_release_offset]"
+    }
     set length [dict get $sizes driver_l]
 
+    # Each row is tied by the tap along its rail alone, so the far edge of
+    # every finger must lie within 15 um of the tap's contact centres.
+    set longest [expr {$tap_reach - 0.06 - $diff_space}]
     set widest_n 0
     set widest_p 0
-    foreach stage {first pass mid out} {
-        set widest_n [expr {max($widest_n, [Finger $stage n])}]
-        set widest_p [expr {max($widest_p, [Finger $stage p])}]
+    foreach stage {first pass mid out body} {
+        foreach side {n p} {
+            set finger [Finger $stage $side]
+            if {$finger > $longest + 1e-9} {
+                return -code error "gate_driver layout ties each row by its rail tap alone, which reaches fingers of up to [format %.3f $longest] um, sizes ask for $finger um fingers in ${stage}_w$side"
+            }
+            set widest_$side [expr {max([set widest_$side], $finger)}]
+        }
     }
 
     # rows aligned on the middle band
@@ -74,6 +91,10 @@ proc ::gate_driver::Plan {} {
     # gate and sel bands
     set low_band  [Snap [expr {$n_top + 0.285}]]
     set high_band [Snap [expr {$low_band + 0.38}]]
+
+    # phase pins on the drain straps of the output and body stages, in the
+    # p row where both straps run
+    set pin_band [Snap [expr {$p_bottom + min([Finger out p], [Finger body p]) / 2.0}]]
 }
 
 # ----------------------------------------------------------------------------
@@ -324,44 +345,53 @@ proc ::gate_driver::Draw {} {
     variable rail
     variable low_band
     variable high_band
+    variable pin_band
 
     Plan
-    ::layout::begin plain_driver
+    ::layout::begin gate_driver
 
-    # en_b path, input from the right
-    set en_b_out [Inverter out $margin right $low_band]
+    # ben and the en_b path, inputs from the right
+    set ben [Inverter body $margin right $low_band]
+    set en_b_out [Inverter out [expr {[dict get $ben right] + $diff_space}] right $low_band]
     set en_b_mid [Inverter mid [expr {[dict get $en_b_out right] + $diff_space}] right $low_band]
     set first [Inverter first [expr {[dict get $en_b_mid right] + $diff_space}] right $high_band]
 
-    # en path, input from the left
+    # en path and ben_b, inputs from the left
     set pass [PassGate [expr {[dict get $first right] + $diff_space}]]
     set en_mid [Inverter mid [dict get $pass next] left $low_band]
     set en_out [Inverter out [expr {[dict get $en_mid right] + $diff_space}] left $low_band]
-    set width [Snap [expr {[dict get $en_out right] + $margin}]]
+    set ben_b [Inverter body [expr {[dict get $en_out right] + $diff_space}] left $low_band]
+    set width [Snap [expr {[dict get $ben_b right] + $margin}]]
 
     # wells, taps and rails
     ::layout::rect nwell 0 [expr {$p_bottom - 0.30}] $width $height
     Rails
 
-    # stage to stage
+    # stage to stage, each output bar running on to its body stage
     Bar [lindex [dict get $first drains] 0] [dict get $en_b_mid input] $low_band
     Bar [lindex [dict get $en_b_mid drains] 0] [dict get $en_b_out input] $low_band
     Bar [lindex [dict get $en_b_out drains] 0] [lindex [dict get $en_b_out drains] end] $low_band
+    Bar [lindex [dict get $en_b_out drains] end] [dict get $ben input] $low_band
+    Bar [lindex [dict get $ben drains] 0] [lindex [dict get $ben drains] end] $low_band
     Bar [dict get $first input] [dict get $pass p_sel] $high_band
     Bar [dict get $pass n_pass] [dict get $en_mid input] $low_band
     Bar [lindex [dict get $en_mid drains] 0] [dict get $en_out input] $low_band
     Bar [lindex [dict get $en_out drains] 0] [lindex [dict get $en_out drains] end] $low_band
+    Bar [lindex [dict get $en_out drains] end] [dict get $ben_b input] $low_band
+    Bar [lindex [dict get $ben_b drains] 0] [lindex [dict get $ben_b drains] end] $low_band
 
-    # Phase pins sit on the outermost drain strap inside the p row, where the
-    # neighbouring straps are a full pitch away whatever the finger count.
+    # Phase pins sit on the outermost drain strap of each stage inside the p
+    # row, where the neighbouring straps are a full pitch away whatever the
+    # finger count.
     set boxes [dict create]
-    dict set boxes sel  [PinVia [dict get $pass n_sel] $high_band]
-    set level [Snap [expr {$p_bottom + [Finger out p] / 2.0}]]
-    dict set boxes en   [PinVia [lindex [dict get $en_out drains] end] $level]
-    dict set boxes en_b [PinVia [lindex [dict get $en_b_out drains] end] $level]
+    dict set boxes sel [PinVia [dict get $pass n_sel] $high_band]
+    foreach name {en en_b ben ben_b} stage [list $en_out $en_b_out $ben $ben_b] {
+        dict set boxes $name [PinVia [lindex [dict get $stage drains] end] $pin_band]
+    }
+    Symmetric $boxes
 
     # Drawn with en_b on the left, then mirrored so that each phase pin lies
-    # on the side of its vertical in the switch below (plain_channel).
+    # on the side of its vertical in the switch below.
     Mirror
     dict for {name box} $boxes {
         lassign $box x1 y1 x2 y2
@@ -370,12 +400,25 @@ proc ::gate_driver::Draw {} {
     dict set boxes vdd  [list 0 [expr {$height - $rail}] $width $height]
     dict set boxes vss  [list 0 0 $width $rail]
     set index 0
-    foreach name {sel en en_b vdd vss} {
+    foreach name {sel en en_b ben ben_b vdd vss} {
         set layer [expr {$name in {vdd vss} ? "metal1" : "metal2"}]
         ::layout::pin $name $layer {*}[dict get $boxes $name] [incr index]
         dict set boxes $name [linsert [dict get $boxes $name] 0 $layer]
     }
     return $boxes
+}
+
+# The channel brings a metal3 vertical from the switch up to each phase pin
+# and expects each pair of phases symmetric about the middle of the cell.
+proc ::gate_driver::Symmetric {boxes} {
+    variable width
+    foreach {one other} {en en_b ben ben_b} {
+        lassign [dict get $boxes $one] a1 - a2 -
+        lassign [dict get $boxes $other] b1 - b2 -
+        if {abs($a1 + $a2 + $b1 + $b2 - 2.0 * $width) > 0.001} {
+            return -code error "gate_driver pins $one and $other lie off symmetry about the middle of the cell"
+        }
+    }
 }
 
 # Left-right flip of everything drawn, about the middle of the cell
@@ -393,7 +436,7 @@ proc ::gate_driver::Mirror {} {
 # ----------------------------------------------------------------------------
 
 proc ::gate_driver::WritePins {boxes} {
-    set path [file join $::layout::build mag plain_driver.pins]
+    set path [file join $::layout::build mag gate_driver.pins]
     set handle [open $path w]
     dict for {name box} $boxes {
         lassign $box layer x1 y1 x2 y2
@@ -404,6 +447,6 @@ proc ::gate_driver::WritePins {boxes} {
 
 ::layout::run {
     set boxes [::gate_driver::Draw]
-    ::layout::finish plain_driver
+    ::layout::finish gate_driver
     ::gate_driver::WritePins $boxes
 }

@@ -59,8 +59,8 @@ test build-kit-clean {clean runs without the kit} -body {
 
 test build-kit-unset {with PDK_ROOT unset the default kit is exported and a layout builds} -body {
     set copy [copy unset]
-    lassign [make $copy "" build/gds/plain_driver.gds] status output
-    list $status [expr {[file size [file join $copy build gds plain_driver.gds]] > 0}]
+    lassign [make $copy "" build/gds/gate_driver.gds] status output
+    list $status [expr {[file size [file join $copy build gds gate_driver.gds]] > 0}]
 } -result {0 1}
 
 # ----------------------------------------------------------------------------
@@ -69,9 +69,9 @@ test build-kit-unset {with PDK_ROOT unset the default kit is exported and a layo
 
 test build-empty-gds {a layout rule whose GDS is empty fails and leaves no GDS} -body {
     set copy [copy empty_gds gds_written_empty.patch]
-    set first [lindex [make $copy $kit build/gds/plain_driver.gds] 0]
-    set left [file exists [file join $copy build gds plain_driver.gds]]
-    set second [lindex [make $copy $kit build/gds/plain_driver.gds] 0]
+    set first [lindex [make $copy $kit build/gds/gate_driver.gds] 0]
+    set left [file exists [file join $copy build gds gate_driver.gds]]
+    set second [lindex [make $copy $kit build/gds/gate_driver.gds] 0]
     list $first $left $second
 } -result {1 0 1}
 
