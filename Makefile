@@ -27,7 +27,7 @@ GDS      := build/gds/plain_driver.gds build/gds/plain_channel.gds
 # a rule that fails leaves no output behind to pass as up to date
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists gds extract skew check-loader mc-speed fit size check-equations \
+.PHONY: all netlists gds check-difftap extract skew check-loader mc-speed fit size check-equations \
 	rebuilt-sizing check-mult check-bodies overlap sampled check-mismatch \
 	charge release-study size-bulk bulk-runs energy crosscheck crosscheck-runs \
 	crosscheck-tests test unit signoff clean
@@ -59,6 +59,11 @@ build/gds/plain_channel.gds: layout/mux_channel.tcl layout/tg_switch.tcl layout/
 	rm -f $@
 	$(MAGIC) layout/mux_channel.tcl </dev/null >build/log/mux_channel.log 2>&1 || (tail -20 build/log/mux_channel.log; exit 1)
 	test -s $@
+
+# signoff's DRC does not judge the kit rule difftap.11, so the rule is taken
+# from the kit's KLayout deck and run on every GDS in build/gds
+check-difftap: gds
+	tclsh bin/ossamux check-difftap
 
 # ----------------------------------------------------------------------------
 # Characterisation

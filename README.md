@@ -22,6 +22,7 @@ Further commands are given in the following table.
 | Command                                      | Action                                                                   |
 |----------------------------------------------|--------------------------------------------------------------------------|
 | `make check-loader`                          | runs the loader check: 40 tt_mm samples of two identical nfet_01v8 and two identical pfet_01v8 against the Pelgrom estimate of the kit's coefficients, one seed run again, two seeds compared and a missing section asked for; the last line is `check-loader: pass` or names each broken rule |
+| `make check-difftap`                         | runs the kit's rule difftap.11 (p+ tap at least 0.13 um from n-well), which signoff's DRC does not judge, with KLayout on every GDS in `build/gds`; the rule line and the layers it reads are taken from the kit's KLayout deck at each run, and a missing or empty folder, an unreadable GDS, a top cell not named like its file or a deck without the rule fails; the last line is `check-difftap: pass` or names each failing cell with its marker count and the centre of its leftmost marker in um |
 | `tclsh bin/ossamux mc BENCH -figures NAMES`  | runs BENCH over fixed seeds on every core (`-samples`, `-first`, `-corner`, `-variation mismatch` or `global`, `-netlist`, `-workers`, `-out`) and prints each figure's count, mean, sigma, least and greatest; the samples go to `build/mc/BENCH/samples.csv`, which a run removes first and writes only when every sample is read |
 | `make mc-speed`                              | the Monte Carlo benchmark against the forum thread's single-process reset loop; writes `doc/reports/mc_speed.rst`, which gives the core count and the worker count apart |
 | `make skew`                                  | the phase-skew characterisation and body trails of the schematic gate_driver, and the phase skew of the extracted plain driver and channel |
@@ -53,7 +54,7 @@ The project needs the tools in the following table on the machine. None of them 
 | signoff            | the project's sign-off: DRC, LVS, extraction and the specification table |
 | Magic 8.3          | layout scripts, extraction                                  |
 | ngspice 45         | simulation, through the tool's runner and `signoff`        |
-| Netgen, KLayout    | called by signoff                                           |
+| Netgen, KLayout    | called by signoff, and KLayout by `make check-difftap`     |
 | Tcl 8.6, tcllib    | the tool, the tests                                         |
 | Python 3, numpy    | the cross-check, run as `/usr/bin/python3` (`PYTHON`)       |
 | pytest             | the cross-check's tests                                     |
