@@ -18,11 +18,13 @@ MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/
 SIGNOFF  := signoff/ossamux.toml
 SIZES    := cells/sizes.txt
 LIB      := $(wildcard lib/ossamux/*.tcl)
-CELLS    := tg_switch gate_driver mux_channel mux8 pad_cell ossamux \
+CELLS    := iso_nfet tg_switch gate_driver mux_channel mux8 pad_cell ossamux \
             plain_switch plain_driver plain_channel
 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
-GDS      := build/gds/gate_driver.gds
+GDS      := build/gds/iso_nfet.gds build/gds/gate_driver.gds build/gds/tg_switch.gds \
+            build/gds/mux_channel.gds
+SWITCH   := layout/tg_switch.tcl layout/rings.tcl layout/common.tcl
 
 # a rule that fails leaves no output behind to pass as up to date
 .DELETE_ON_ERROR:
@@ -45,20 +47,26 @@ $(NETLISTS) &: $(SIZES) $(LIB) bin/ossamux
 
 gds: $(GDS)
 
-# The bulk-switched driver is drawn. plain_channel still places the plain
-# driver and waits for the bulk-switched channel.
 build/gds/gate_driver.gds: layout/gate_driver.tcl layout/common.tcl $(SIZES) $(LIB)
 	@mkdir -p build/log
 	rm -f $@
 	$(MAGIC) layout/gate_driver.tcl </dev/null >build/log/gate_driver.log 2>&1 || (tail -20 build/log/gate_driver.log; exit 1)
 	test -s $@
 
-build/gds/plain_channel.gds: layout/mux_channel.tcl layout/tg_switch.tcl layout/rings.tcl \
-		layout/common.tcl build/gds/plain_driver.gds $(SIZES) $(LIB)
+build/gds/iso_nfet.gds: layout/iso_nfet.tcl $(SWITCH) $(SIZES) $(LIB)
 	@mkdir -p build/log
 	rm -f $@
-	$(MAGIC) layout/mux_channel.tcl </dev/null >build/log/mux_channel.log 2>&1 || (tail -20 build/log/mux_channel.log; exit 1)
+	$(MAGIC) layout/iso_nfet.tcl </dev/null >build/log/iso_nfet.log 2>&1 || (tail -20 build/log/iso_nfet.log; exit 1)
 	test -s $@
+
+# The channel script draws tg_switch and places it with the driver.
+build/gds/tg_switch.gds build/gds/mux_channel.gds &: layout/mux_channel.tcl $(SWITCH) \
+		build/gds/gate_driver.gds $(SIZES) $(LIB)
+	@mkdir -p build/log
+	rm -f build/gds/tg_switch.gds build/gds/mux_channel.gds
+	$(MAGIC) layout/mux_channel.tcl </dev/null >build/log/mux_channel.log 2>&1 || (tail -20 build/log/mux_channel.log; exit 1)
+	test -s build/gds/tg_switch.gds
+	test -s build/gds/mux_channel.gds
 
 # signoff's DRC does not judge the kit rule difftap.11, so the rule is taken
 # from the kit's KLayout deck and run on every GDS in build/gds
@@ -70,7 +78,7 @@ check-difftap: gds
 # ----------------------------------------------------------------------------
 
 extract: netlists gds
-	signoff extract $(SIGNOFF) plain_driver plain_channel
+	signoff extract $(SIGNOFF) gate_driver mux_channel
 
 skew: extract
 	tclsh bin/ossamux skew

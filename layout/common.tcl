@@ -65,6 +65,7 @@ namespace eval ::layout {
 
 proc ::layout::begin {cell} {
     variable build
+    variable current $cell
     drc off
     snap internal
 
@@ -108,8 +109,35 @@ proc ::layout::um {value} {
 # ----------------------------------------------------------------------------
 
 proc ::layout::rect {layer x1 y1 x2 y2} {
+    variable extent
+    if {[info exists extent]} {
+        if {$extent eq ""} {
+            set extent [list $x1 $y1 $x2 $y2]
+        } else {
+            lassign $extent a b c d
+            set extent [list [expr {min($a, $x1)}] [expr {min($b, $y1)}] \
+                             [expr {max($c, $x2)}] [expr {max($d, $y2)}]]
+        }
+        return
+    }
     box [um $x1] [um $y1] [um $x2] [um $y2]
     paint $layer
+}
+
+# Bounding box of what a script would paint, painting nothing
+proc ::layout::measure {script} {
+    variable extent
+    set extent ""
+    set status [catch {uplevel 1 $script} message options]
+    set box $extent
+    unset extent
+    if {$status} {
+        return -options $options $message
+    }
+    if {$box eq ""} {
+        return -code error "the script paints nothing"
+    }
+    return $box
 }
 
 proc ::layout::wipe {layer x1 y1 x2 y2} {
@@ -126,6 +154,12 @@ proc ::layout::pin {name layer x1 y1 x2 y2 index {class inout}} {
     port class $class
     port use [expr {$name eq "vdd" ? "power" : ($name eq "vss" ? "ground" : "signal")}]
     select clear
+}
+
+# Net label on a shape, without a port
+proc ::layout::tag {name layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name FreeSans 0.1um 0 0 0 c $layer
 }
 
 # Stack of vias from metal1 (or metal2) up to metal2 or metal3, centred on

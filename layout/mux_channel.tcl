@@ -1,63 +1,108 @@
 # ----------------------------------------------------------------------------
-# mux_channel.tcl    Plain channel: ringed switch and its driver
+# mux_channel.tcl    Channel: bulk-switched switch and its gate driver
 # ----------------------------------------------------------------------------
 
-source [file join [file dirname [info script]] rings.tcl]
 source [file join [file dirname [info script]] tg_switch.tcl]
+
+namespace eval ::channel {
+    # driver above the switch's phase tracks
+    variable driver_gap 1.0
+    # supply wires outside the switch
+    variable supply_gap 1.0
+    variable supply     0.6
+}
+
+# Pin boxes of the gate driver, built beforehand by its own script
+proc ::channel::driver_pins {} {
+    set path [file join $::layout::build mag gate_driver.pins]
+    if {![file readable $path]} {
+        return -code error "$path is missing: build the gate driver first"
+    }
+    set pins [dict create]
+    set handle [open $path r]
+    foreach line [split [read $handle] \n] {
+        if {[llength $line] == 6} {
+            dict set pins [lindex $line 0] [lrange $line 2 5]
+        }
+    }
+    close $handle
+    foreach name {sel en en_b ben ben_b vdd vss} {
+        if {![dict exists $pins $name]} {
+            return -code error "gate_driver.pins has no pin $name"
+        }
+    }
+    return $pins
+}
+
+# Offset of the driver in x that keeps each pin's metal3 drop to its track
+# one pitch from every drop of the switch that runs beside it
+proc ::channel::driver_x {plan pins width} {
+    set pitch $::tg::wire_pitch
+    lassign [dict get $plan outline] x1 - x2 -
+    set centre [expr {($x1 + $x2 - $width) / 2.0}]
+    set tracks [dict get $plan tracks]
+    for {set step 0} {$step < 400} {incr step} {
+        set shift [expr {($step % 2 ? 1 : -1) * (($step + 1) / 2) * 0.05}]
+        set offset [::tg::Snap [expr {$centre + $shift}]]
+        set clear 1
+        foreach name {en en_b ben ben_b} {
+            lassign [dict get $pins $name] px1 - px2 -
+            set x [expr {$offset + ($px1 + $px2) / 2.0}]
+            set from [dict get $tracks $name]
+            if {$x < $x1 + 1.0 || $x > $x2 - 0.5} {
+                set clear 0
+                break
+            }
+            dict for {vertical span} [dict get $plan verticals] {
+                lassign $span vx - - vy2
+                if {$vy2 > $from && abs($vx - $x) < $pitch} {
+                    set clear 0
+                }
+            }
+            foreach other {en en_b ben ben_b} {
+                if {$other eq $name} continue
+                lassign [dict get $pins $other] ox1 - ox2 -
+                set x_other [expr {$offset + ($ox1 + $ox2) / 2.0}]
+                if {abs($x_other - $x) < $pitch} {
+                    set clear 0
+                }
+            }
+        }
+        if {$clear} {
+            return $offset
+        }
+    }
+    return -code error "no place for the gate driver keeps its pin drops clear of the switch's"
+}
 
 ::layout::run {
 
 set sizes [ossamux::sizes::load $::layout::sizes_file]
+set pins [::channel::driver_pins]
 
 # ----------------------------------------------------------------------------
-# Leaf cells
+# Switch
 # ----------------------------------------------------------------------------
 
 ::rings::segment_cells
-
-::layout::begin plain_switch
+::layout::begin tg_switch
 set plan [::tg::draw $sizes]
-::layout::finish plain_switch
-
-# plain_driver is built by its own script beforehand
-set pins [dict create]
-set handle [open [file join $::layout::build mag plain_driver.pins] r]
-foreach line [split [read $handle] \n] {
-    if {[llength $line] == 6} {
-        dict set pins [lindex $line 0] [lrange $line 2 5]
-    }
-}
-close $handle
-foreach name {sel en en_b vdd vss} {
-    if {![dict exists $pins $name]} {
-        error "plain_driver.pins has no pin $name"
-    }
-}
+::layout::finish tg_switch
 
 # ----------------------------------------------------------------------------
-# Switch, rings and well
+# Channel
 # ----------------------------------------------------------------------------
 
-::layout::begin plain_channel
+::layout::begin mux_channel
 addpath [file join $::layout::build mag]
 box 0 0 0 0
-getcell plain_switch child 0 0 parent 0 0
+getcell tg_switch child 0 0 parent 0 0
 
-set nring [lindex [::rings::around p {*}[dict get $plan nring]] 1]
-set pring [lindex [::rings::around n {*}[dict get $plan pring]] 1]
-::layout::rect nwell {*}[dict get $plan well]
-
-# ----------------------------------------------------------------------------
-# Driver above the pfet well
-# ----------------------------------------------------------------------------
-
-# The driver is placed with its en pin over the en wire of the switch.
-lassign [dict get $pins en] ex1 - ex2 -
-set en_x [expr {([lindex [dict get $plan en] 0] + [lindex [dict get $plan en] 2]) / 2.0}]
-set driver_x [expr {round(200 * ($en_x - ($ex1 + $ex2) / 2.0)) / 200.0}]
-set driver_y [expr {[lindex [dict get $plan well] 3] + 1.0}]
+lassign [dict get $pins vdd] - - width height
+set driver_x [::channel::driver_x $plan $pins $width]
+set driver_y [::tg::Snap [expr {[lindex [dict get $plan outline] 3] + $::channel::driver_gap}]]
 box 0 0 0 0
-getcell plain_driver child 0 0 parent [::layout::um $driver_x] [::layout::um $driver_y]
+getcell gate_driver child 0 0 parent [::layout::um $driver_x] [::layout::um $driver_y]
 
 proc driver_pin {name} {
     global pins driver_x driver_y
@@ -67,59 +112,72 @@ proc driver_pin {name} {
 }
 
 # ----------------------------------------------------------------------------
-# Phases: metal3 from the switch verticals to the driver pins
+# Phases: a metal3 drop from each driver pin to its track
 # ----------------------------------------------------------------------------
 
-foreach net {en en_b} {
-    lassign [dict get $plan $net] vx1 vy1 vx2 vy2
-    lassign [driver_pin $net] px1 py1 px2 py2
-    set cx [expr {($px1 + $px2) / 2.0}]
-    set cy [expr {($py1 + $py2) / 2.0}]
-    ::layout::via_stack $cx $cy m3 m2
-    ::layout::rect metal3 $vx1 $vy2 $vx2 [expr {$cy + 0.3}]
-    set left  [expr {min($vx1, $cx - 0.3)}]
-    set right [expr {max($vx2, $cx + 0.3)}]
-    ::layout::rect metal3 $left [expr {$cy - 0.3}] $right [expr {$cy + 0.3}]
+foreach net {en en_b ben ben_b} {
+    lassign [driver_pin $net] x1 y1 x2 y2
+    set x [expr {($x1 + $x2) / 2.0}]
+    set y [expr {($y1 + $y2) / 2.0}]
+    set track [dict get $plan tracks $net]
+    ::layout::via_stack $x $y m3 m2
+    ::layout::via_stack $x $track m3 m2
+    ::layout::rect metal3 [expr {$x - 0.2}] [expr {$track - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
 # ----------------------------------------------------------------------------
 # Supplies
 # ----------------------------------------------------------------------------
 
-# vss: metal2 on the right from the substrate ring to the driver's vss rail
-lassign $nring nx1 ny1 nx2 ny2
-lassign $pring px1 py1 px2 py2
+lassign [dict get $plan outline] ox1 oy1 ox2 oy2
+set gap    $::channel::supply_gap
+set supply $::channel::supply
+
+# vdd: from the deep n-well ring, left of the switch, up to the driver's
+# top rail
+lassign [dict get $plan deep_outer] dx1 dy1
+lassign [driver_pin vdd] rx1 ry1 rx2 ry2
+set vx2 [expr {$ox1 - $gap}]
+set vx1 [expr {$vx2 - $supply}]
+set vy  [expr {$dy1 + 1.0}]
+::layout::rect metal2 $vx1 [expr {$vy - 0.2}] [expr {$dx1 + 0.38}] [expr {$vy + 0.2}]
+::layout::rect via1 [expr {$dx1 + 0.075}] [expr {$vy - 0.13}] [expr {$dx1 + 0.335}] [expr {$vy + 0.13}]
+::layout::rect metal1 [expr {$dx1 + 0.06}] [expr {$vy - 0.2}] [expr {$dx1 + 0.35}] [expr {$vy + 0.2}]
+::layout::rect metal2 $vx1 [expr {$vy - 0.2}] $vx2 $ry2
+::layout::rect metal2 $vx1 $ry1 [expr {$rx1 + 0.4}] $ry2
+::layout::rect via1 [expr {$rx1 + 0.07}] [expr {($ry1 + $ry2) / 2.0 - 0.13}] \
+                    [expr {$rx1 + 0.33}] [expr {($ry1 + $ry2) / 2.0 + 0.13}]
+
+# vss: from the nfet dummies' ring, right of the switch, up to the
+# driver's bottom rail
+lassign [dict get $plan ndummy_outer] - ny1 nx2 -
 lassign [driver_pin vss] sx1 sy1 sx2 sy2
-lassign [driver_pin vdd] dx1 dy1 dx2 dy2
-set right [expr {max($px2, $sx2) + 1.0}]
-set left  [expr {min($px1, $dx1) - 1.0}]
-
-::layout::rect metal2 [expr {$nx2 - 1.2}] $ny1 [expr {$right + 0.6}] [expr {$ny1 + 0.41}]
-::layout::rect metal2 $right $ny1 [expr {$right + 0.6}] $sy2
-::layout::rect metal1 $sx2 $sy1 [expr {$right + 0.6}] $sy2
-::layout::rect via1 [expr {$nx2 - 1.0}] [expr {$ny1 + 0.075}] [expr {$nx2 - 0.74}] [expr {$ny1 + 0.335}]
-::layout::rect via1 [expr {$right + 0.17}] [expr {$sy1 + ($sy2 - $sy1) / 2 - 0.13}] \
-                    [expr {$right + 0.43}] [expr {$sy1 + ($sy2 - $sy1) / 2 + 0.13}]
-
-# vdd: metal2 on the left from the n-well ring to the driver's vdd rail
-::layout::rect metal2 [expr {$left - 0.6}] [expr {$py1 + 1.0}] $left $dy2
-::layout::rect metal2 [expr {$left - 0.6}] [expr {$py1 + 1.0}] [expr {$px1 + 0.41}] [expr {$py1 + 1.6}]
-::layout::rect via1 [expr {$px1 + 0.075}] [expr {$py1 + 1.17}] [expr {$px1 + 0.335}] [expr {$py1 + 1.43}]
-::layout::rect metal1 [expr {$left - 0.6}] $dy1 $dx1 $dy2
-::layout::rect via1 [expr {$left - 0.43}] [expr {$dy1 + ($dy2 - $dy1) / 2 - 0.13}] \
-                    [expr {$left - 0.17}] [expr {$dy1 + ($dy2 - $dy1) / 2 + 0.13}]
+set wx1 [expr {$ox2 + $gap}]
+set wx2 [expr {$wx1 + $supply}]
+set wy  [expr {$ny1 + 1.0}]
+::layout::rect metal2 [expr {$nx2 - 0.38}] [expr {$wy - 0.2}] $wx2 [expr {$wy + 0.2}]
+::layout::rect via1 [expr {$nx2 - 0.335}] [expr {$wy - 0.13}] [expr {$nx2 - 0.075}] [expr {$wy + 0.13}]
+::layout::rect metal1 [expr {$nx2 - 0.35}] [expr {$wy - 0.2}] [expr {$nx2 - 0.06}] [expr {$wy + 0.2}]
+::layout::rect metal2 $wx1 [expr {$wy - 0.2}] $wx2 $sy2
+::layout::rect metal2 [expr {$sx2 - 0.4}] $sy1 $wx2 $sy2
+::layout::rect via1 [expr {$sx2 - 0.33}] [expr {($sy1 + $sy2) / 2.0 - 0.13}] \
+                    [expr {$sx2 - 0.07}] [expr {($sy1 + $sy2) / 2.0 + 0.13}]
 
 # ----------------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------------
 
-::layout::pin in  metal3 {*}[dict get $plan in]  1
-::layout::pin out metal3 {*}[dict get $plan out] 2
+foreach net {in out} index {1 2} {
+    lassign [dict get $plan verticals $net] x y1 - y2
+    set box [list [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2]
+    ::layout::rect metal3 {*}$box
+    ::layout::pin $net metal3 {*}$box $index
+}
 lassign [driver_pin sel] x1 y1 x2 y2
 ::layout::rect metal2 $x1 $y1 $x2 $y2
 ::layout::pin sel metal2 $x1 $y1 $x2 $y2 3
-::layout::pin vdd metal1 [expr {$left - 0.6}] $dy1 $left $dy2 4
-::layout::pin vss metal2 $right $ny1 [expr {$right + 0.6}] [expr {$ny1 + 0.41}] 5
+::layout::pin vdd metal2 $vx1 [expr {$vy - 0.2}] $vx2 $ry2 4
+::layout::pin vss metal2 $wx1 [expr {$wy - 0.2}] $wx2 $sy2 5
 
-::layout::finish plain_channel
+::layout::finish mux_channel
 }

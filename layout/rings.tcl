@@ -80,6 +80,70 @@ proc ::rings::around {kind x1 y1 x2 y2} {
               [expr {$x2 + $width}] [expr {$y2 + $width}]]]
 }
 
+# Inner box grown evenly on both sides to whole segments, on the 5 nm grid
+proc ::rings::fit {x1 y1 x2 y2} {
+    variable step
+    set box {}
+    foreach {low high} [list $x1 $x2 $y1 $y2] {
+        set count [expr {int(ceil(($high - $low) / $step - 1e-6))}]
+        set extra [expr {($count * $step - ($high - $low)) / 2.0}]
+        set low [expr {round(200 * ($low - $extra)) / 200.0}]
+        lappend box $low [expr {$low + $count * $step}]
+    }
+    lassign $box x1 x2 y1 y2
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# A closed ring of kind p or n as a cell of its own, placed at the origin of
+# the cell being edited, so that each ring can be named by its cell. Well is
+# none, cover (an n-well over the ring and all it holds) or deep (a deep
+# n-well under the ring and all it holds, with an n-well band over its edge
+# that holds the ring). Returns the inner and outer boxes of the ring and the
+# box of its well.
+proc ::rings::cell {name kind inner {well none}} {
+    set parent $::layout::current
+    ::layout::begin $name
+    lassign [around $kind {*}[fit {*}$inner]] inner outer
+    lassign $inner ix1 iy1 ix2 iy2
+    lassign $outer ox1 oy1 ox2 oy2
+    switch -- $well {
+        none {
+            set box $outer
+        }
+        cover {
+            set box [Grow $outer 0.18]
+            ::layout::rect nwell {*}$box
+        }
+        deep {
+            # The band reaches 0.4 um past the deep n-well's edge and 1.03 um
+            # inside it, with the ring in its middle.
+            set box [Grow $outer 0.51]
+            set hole [Grow $inner -0.51]
+            lassign $box bx1 by1 bx2 by2
+            lassign $hole hx1 hy1 hx2 hy2
+            ::layout::rect dnwell {*}[Grow $outer 0.11]
+            ::layout::rect nwell $bx1 $by1 $bx2 $hy1
+            ::layout::rect nwell $bx1 $hy2 $bx2 $by2
+            ::layout::rect nwell $bx1 $hy1 $hx1 $hy2
+            ::layout::rect nwell $hx2 $hy1 $bx2 $hy2
+        }
+        default {
+            return -code error "ring well must be none, cover or deep, not '$well'"
+        }
+    }
+    ::layout::finish $name
+    load $parent
+    set ::layout::current $parent
+    box 0 0 0 0
+    getcell $name child 0 0 parent 0 0
+    return [list $inner $outer $box]
+}
+
+proc ::rings::Grow {box by} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {$x1 - $by}] [expr {$y1 - $by}] [expr {$x2 + $by}] [expr {$y2 + $by}]]
+}
+
 proc ::rings::Corner {kind x y} {
     variable width
     set tap     [expr {$kind eq "p" ? "psd" : "nsd"}]

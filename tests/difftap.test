@@ -252,4 +252,43 @@ test difftap-no-klayout {the check fails when klayout is not on the path} -body 
     list $status [lindex [split $output \n] 0]
 } -match glob -result {1 {check-difftap: cannot run: klayout failed*}}
 
+# ----------------------------------------------------------------------------
+# Drawn cell
+# ----------------------------------------------------------------------------
+
+# iso_nfet built from a copy of the layout scripts, with a patch or without,
+# into a GDS folder of its own
+proc drawn {name {patch ""}} {
+    global root scratch
+    set copy [file join $scratch $name]
+    file mkdir $copy
+    foreach item {layout lib cells} {
+        file copy [file join $root $item] $copy
+    }
+    if {$patch ne ""} {
+        exec patch -p1 -d $copy -i [file join $root tests cases $patch] 2>@1
+    }
+    set ::env(OSSAMUX_BUILD) [file join $copy build]
+    set status [catch {exec magic -dnull -noconsole -rcfile \
+        [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc] \
+        [file join $copy layout iso_nfet.tcl] </dev/null 2>@1} output]
+    unset ::env(OSSAMUX_BUILD)
+    if {$status} {
+        error "iso_nfet did not build: [string range $output end-400 end]"
+    }
+    set gds [file join $copy gds]
+    file mkdir $gds
+    file copy [file join $copy build gds iso_nfet.gds] $gds
+    return $gds
+}
+
+test difftap-drawn {the drawn iso_nfet passes} -body {
+    lrange [check [drawn drawn]] 0 1
+} -result {0 {check-difftap: pass}}
+
+test difftap-drawn-gap {iso_nfet with its substrate ring 0.12 um from the n-well band fails} -body {
+    lassign [check [drawn gap difftap_ring_gap.patch]] status last output
+    list $status [regexp {^check-difftap: FAIL: iso_nfet: \d+ markers?, first at} $last]
+} -result {1 1}
+
 cleanupTests

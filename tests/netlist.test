@@ -229,45 +229,11 @@ test netlist-missing {the command fails on a missing entry} -body {
 } -result {1 1}
 
 # ----------------------------------------------------------------------------
-# Layout script reads the same sizes
+# Layout scripts read the same sizes
 # ----------------------------------------------------------------------------
 
 set magic [list magic -dnull -noconsole -rcfile \
     [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]]
-
-proc probe {sizes} {
-    global magic cases
-    set ::env(OSSAMUX_SIZES) $sizes
-    return [exec {*}$magic [file join $cases layout_probe.tcl] </dev/null 2>@1]
-}
-
-test netlist-layout-agree {layout fingers and widths equal the netlist's} -body {
-    set sizes [file join $cases sizes_small.txt]
-    ossamux::netlist::write $sizes $scratch
-    set found [devices [file join $scratch plain_switch.spice] plain_switch]
-    set drawn {}
-    foreach line [split [probe $sizes] \n] {
-        if {[regexp {^PROBE (\S) (\d+) (\d+) (\d+) (\S+)} $line -> type main dummy edge height]} {
-            dict set drawn $type [list $main $dummy $edge $height]
-        }
-    }
-    set mismatch {}
-    foreach type {n p} {
-        lassign [dict get $drawn $type] main dummy edge height
-        foreach {device count} [list ${type}_main $main ${type}_dummy $dummy ${type}_edge $edge] {
-            lassign [dict get $found $device] w l m
-            if {$m != $count || abs($w - $height) > 1e-6} {
-                lappend mismatch "$device: netlist $m x $w, layout $count x $height"
-            }
-        }
-    }
-    list [dict size $drawn] $mismatch
-} -result {2 {}}
-
-test netlist-layout-garbled {the layout script fails on garbled sizes} -body {
-    set status [catch {probe [file join $cases sizes_garbled.txt]} output]
-    list $status [string match "*'nfet_w' is not a number*" $output]
-} -result {1 1}
 
 # Device count of each model, width and length, summing m
 proc tally {path cells} {
@@ -295,6 +261,78 @@ proc build_case {sizes folder} {
     return [list $status $output]
 }
 
+# Lines of the extract probe on built cells
+proc probe {folder cells} {
+    global magic cases
+    set ::env(OSSAMUX_BUILD) $folder
+    set ::env(OSSAMUX_CELLS) $cells
+    set text [exec {*}$magic [file join $cases extract_probe.tcl] </dev/null 2>@1]
+    unset ::env(OSSAMUX_BUILD)
+    return $text
+}
+
+# Junction area and perimeter of each device type on one net of a
+# subcircuit, from the ad, as, pd and ps of its device lines
+proc junctions {path cell net} {
+    set handle [open $path r]
+    set inside 0
+    set sums [dict create n {0.0 0.0} p {0.0 0.0}]
+    foreach line [split [read $handle] \n] {
+        if {[regexp "^\\.subckt $cell " $line]} {
+            set inside 1
+        } elseif {[regexp {^\.ends} $line]} {
+            set inside 0
+        } elseif {$inside && [regexp {sky130_fd_pr__([np])fet} $line -> type]} {
+            set m 1
+            regexp {\sm=(\d+)} $line -> m
+            lassign $line - drain - source
+            lassign [dict get $sums $type] area perimeter
+            foreach end [list $drain $source] a {ad as} p {pd ps} {
+                if {$end eq $net && [regexp "\\s$a=(\\S+)" $line -> value]
+                        && [regexp "\\s$p=(\\S+)" $line -> length]} {
+                    set area [expr {$area + $m * $value}]
+                    set perimeter [expr {$perimeter + $m * $length}]
+                }
+            }
+            dict set sums $type [list $area $perimeter]
+        }
+    }
+    close $handle
+    return $sums
+}
+
+set number 0
+foreach {label sizes} [list project [file join $root cells sizes.txt] \
+        {pfet out side at half} [file join $cases sizes_driver.txt]] {
+    incr number
+    test netlist-layout-junctions-$number "$label: drawn junctions of in and out equal the schematic's ad, as, pd and ps" -body {
+        set folder [file join $scratch junctions_$number]
+        lassign [build_case $sizes $folder] status output
+        if {$status} {
+            error "layout build failed: [string range $output end-600 end]"
+        }
+        ossamux::netlist::write $sizes $folder
+        set drawn [dict create]
+        foreach line [split [probe $folder tg_switch] \n] {
+            if {[regexp {^NODE \S+ (\S+) (\S+) (\S+) (\S+) (\S+)} $line -> net na np pa pp]} {
+                dict set drawn $net [dict create n [list $na $np] p [list $pa $pp]]
+            }
+        }
+        set differ {}
+        foreach net {in out} {
+            set wanted [junctions [file join $folder tg_switch.spice] tg_switch $net]
+            foreach type {n p} {
+                foreach want [dict get $wanted $type] have [dict get $drawn $net $type] what {area perimeter} {
+                    if {abs($have - $want) > 0.002 * $want} {
+                        lappend differ "$type $net $what: schematic $want, layout $have"
+                    }
+                }
+            }
+        }
+        set differ
+    } -result {}
+}
+
 test netlist-layout-devices {both layout scripts draw the devices that the netlist holds} -body {
     set sizes [file join $cases sizes_driver.txt]
     set folder [file join $scratch layout]
@@ -303,17 +341,9 @@ test netlist-layout-devices {both layout scripts draw the devices that the netli
         error "layout build failed: [string range $output end-600 end]"
     }
     ossamux::netlist::write $sizes $folder
-    set wanted [tally [file join $folder plain_channel.spice] plain_switch]
-    dict for {key count} [tally [file join $folder plain_driver.spice] plain_driver] {
-        dict incr wanted $key $count
-    }
-
-    set ::env(OSSAMUX_BUILD) $folder
-    set ::env(OSSAMUX_CELLS) plain_channel
-    set text [exec {*}$magic [file join $cases extract_probe.tcl] </dev/null 2>@1]
-    unset ::env(OSSAMUX_BUILD)
+    set wanted [tally [file join $folder mux_channel.spice] {tg_switch gate_driver}]
     set drawn [dict create]
-    foreach line [split $text \n] {
+    foreach line [split [probe $folder mux_channel] \n] {
         if {[regexp {^DEVICE \S+ sky130_fd_pr__(\w+)_01v8 (\S+) (\S+)} $line -> model w l]} {
             dict incr drawn "$model $w $l"
         }
@@ -329,15 +359,16 @@ test netlist-layout-devices {both layout scripts draw the devices that the netli
     list [expr {[dict size $drawn] > 0}] $differ
 } -result {1 {}}
 
-test netlist-driver-garbled {the driver layout script fails on garbled sizes} -body {
+test netlist-layout-garbled {the layout scripts fail on garbled sizes and leave no GDS} -body {
     lassign [build_case [file join $cases sizes_garbled.txt] [file join $scratch garbled]] status output
     list $status [string match "*'nfet_w' is not a number*" $output] \
-        [file exists [file join $scratch garbled gds plain_driver.gds]]
-} -result {1 1 0}
+        [file exists [file join $scratch garbled gds gate_driver.gds]] \
+        [file exists [file join $scratch garbled gds mux_channel.gds]]
+} -result {1 1 0 0}
 
 test netlist-mult-beside-m {every kit device with fingers carries mult equal to m} -body {
     set bad {}
-    foreach cell {tg_switch gate_driver pad_cell plain_switch plain_driver} {
+    foreach cell {iso_nfet tg_switch gate_driver pad_cell plain_switch plain_driver} {
         set handle [open [file join $root cells $cell.spice] r]
         foreach line [split [read $handle] \n] {
             if {[regexp {sky130_fd_pr__} $line] && [regexp {\sm=(\d+)} $line -> m]} {

@@ -25,7 +25,7 @@ namespace eval ::ossamux::netlist {
 # Cells written to cells/. The plain_ cells are the plain transmission gate
 # that the layout draws today, with both bodies on the rails.
 proc ::ossamux::netlist::cells {} {
-    return {tg_switch gate_driver mux_channel mux8 pad_cell ossamux
+    return {iso_nfet tg_switch gate_driver mux_channel mux8 pad_cell ossamux
             plain_switch plain_driver plain_channel}
 }
 
@@ -299,6 +299,17 @@ proc ::ossamux::netlist::tg_switch {sizes {name tg_switch}} {
     lappend lines "* charge-cancelling dummies on the opposite phase, in wells on the rails"
     lappend lines {*}[Dummies $sizes bulk_ $n $p]
     lappend lines ".ends $name"
+    return [join $lines \n]
+}
+
+# One main nfet finger of the switch in its isolated p-well, whose body is
+# a port of its own. The deep n-well on vdd and the substrate ring on vss
+# hold no device.
+proc ::ossamux::netlist::iso_nfet {sizes} {
+    set w [ossamux::sizes::finger $sizes bulk_nfet_w bulk_nfet_fingers]
+    set lines [list ".subckt iso_nfet d g s b vdd vss"]
+    lappend lines [Device xn n d g s b $w [dict get $sizes switch_l] 1 [single_finger $w]]
+    lappend lines ".ends iso_nfet"
     return [join $lines \n]
 }
 
