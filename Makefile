@@ -65,7 +65,7 @@ build/gds/plain_channel.gds: layout/mux_channel.tcl layout/tg_switch.tcl layout/
 # ----------------------------------------------------------------------------
 
 extract: netlists gds
-	signoff extract $(SIGNOFF) plain_driver plain_channel
+	signoff extract $(SIGNOFF) gate_driver mux_channel
 
 skew: extract
 	tclsh bin/ossamux skew

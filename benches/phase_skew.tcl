@@ -1,20 +1,20 @@
 #!/usr/bin/env tclsh
 # ----------------------------------------------------------------------------
-# phase_skew.tcl    Phase skew and body trail of the gate drivers
+# phase_skew.tcl    Phase skew and body trails of the gate driver
 # ----------------------------------------------------------------------------
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require ossamux::skew
+package require ossamux::models
 
 set options [dict create \
-    -driver       [file join $root build cells gate_driver.spice] \
-    -load         [file join $root build cells tg_switch.spice] \
-    -plain-driver [file join $root build extracted plain_driver.spice] \
-    -plain-load   [file join $root build cells plain_switch.spice] \
-    -channel      [file join $root build extracted plain_channel.spice] \
-    -out          [file join $root build skew] \
-    -workers      0]
+    -driver           [file join $root build cells gate_driver.spice] \
+    -load             [file join $root build cells tg_switch.spice] \
+    -extracted-driver [file join $root build extracted gate_driver.spice] \
+    -channel          [file join $root build extracted mux_channel.spice] \
+    -out              [file join $root build skew] \
+    -workers          0]
 if {[llength $argv] % 2} {
     puts stderr "phase_skew: options come in pairs: $argv"
     exit 2
@@ -28,17 +28,18 @@ foreach {key value} $argv {
 }
 set out [dict get $options -out]
 
-# Schematic bulk-switched gate, extracted plain gate
-set netlists [dict create \
-    bulk  [list [dict get $options -driver] [dict get $options -load]] \
-    plain [list [dict get $options -plain-driver] [dict get $options -plain-load]]]
+# Both views of the driver load the tg_switch schematic
+set drivers [dict create \
+    schematic [dict get $options -driver] \
+    extracted [dict get $options -extracted-driver]]
+set load         [dict get $options -load]
 set channel      [dict get $options -channel]
-set channel_cell plain_channel
+set channel_cell mux_channel
 
 set limit     150.0
 set tolerance 2.0
 set longest   2000.0
-set corners   {bulk {tt ss_cold ss_hot} plain {tt ss_cold} channel {tt ss_cold}}
+set corners   [ossamux::models::corners locked]
 set check     tt
 
 # ----------------------------------------------------------------------------
@@ -50,28 +51,27 @@ set decks {}
 set folder [file join $out decks]
 file delete -force $folder [file join $out runs]
 
-dict for {kind paths} $netlists {
-    lassign $paths driver load
-    foreach corner [dict get $corners $kind] {
+dict for {view driver} $drivers {
+    foreach corner $corners {
         if {[catch {
-            lappend decks [ossamux::skew::deck $corner $kind $driver $load $folder meas]
+            lappend decks [ossamux::skew::deck $corner $view $driver $load $folder meas]
         } message]} {
-            lappend failures "$kind $corner: $message"
+            lappend failures "$view $corner: $message"
         }
     }
 
     # The check runs the same netlists again and finds the crossings in Tcl
     if {[catch {
-        lappend decks [ossamux::skew::deck $check $kind $driver $load $folder wave]
+        lappend decks [ossamux::skew::deck $check $view $driver $load $folder wave]
     } message]} {
-        lappend failures "$kind $check waveform check: $message"
+        lappend failures "$view $check waveform check: $message"
     }
 }
 
 if {[catch {set gates [ossamux::skew::gate_groups $channel $channel_cell]} message]} {
     lappend failures "channel: $message"
 } else {
-    foreach corner [dict get $corners channel] {
+    foreach corner $corners {
         if {[catch {
             lappend decks [ossamux::skew::channel_deck $corner $channel $channel_cell $gates $folder meas]
         } message]} {
@@ -96,34 +96,34 @@ if {[llength $decks] > 0 && [catch {
     lappend failures "runs: $message"
 }
 
-# Figures by gate and corner, and the waveform checks at the check corner
+# Figures by view and corner, and the waveform checks at the check corner
 set results [dict create]
 set checked [dict create]
-dict for {kind paths} $netlists {
-    foreach corner [dict get $corners $kind] {
-        set name ${kind}_${corner}_meas
+dict for {view driver} $drivers {
+    foreach corner $corners {
+        set name ${view}_${corner}_meas
         if {![dict exists $runs $name]} {
             continue
         }
         if {[catch {
-            set values [ossamux::skew::measures [dict get $runs $name] [ossamux::skew::names $kind]]
-            dict set results $kind $corner [ossamux::skew::figures $kind $values]
+            set values [ossamux::skew::measures [dict get $runs $name] [ossamux::skew::names]]
+            dict set results $view $corner [ossamux::skew::figures $values]
         } message]} {
-            lappend failures "$kind $corner: $message"
+            lappend failures "$view $corner: $message"
         }
     }
-    set name ${kind}_${check}_wave
+    set name ${view}_${check}_wave
     if {[dict exists $runs $name] && [catch {
-        dict set checked $kind [ossamux::skew::from_waveform $kind \
+        dict set checked $view [ossamux::skew::from_waveform \
             [ossamux::skew::wave_file [dict get $runs $name] $name]]
     } message]} {
-        lappend failures "$kind $check waveform check: $message"
+        lappend failures "$view $check waveform check: $message"
     }
 }
 
 set channel_results [dict create]
 set channel_checked [dict create]
-foreach corner [dict get $corners channel] {
+foreach corner $corners {
     set name ${channel_cell}_${corner}_meas
     if {![dict exists $runs $name]} {
         continue
@@ -131,9 +131,6 @@ foreach corner [dict get $corners channel] {
     if {[catch {
         set values [ossamux::skew::measures [dict get $runs $name] [ossamux::skew::channel_names $gates]]
         dict set channel_results $corner [ossamux::skew::channel_figures $values $gates]
-        if {$corner eq $check} {
-            set channel_values $values
-        }
     } message]} {
         lappend failures "$corner channel: $message"
     }
@@ -147,17 +144,17 @@ if {[dict exists $runs $name] && [catch {
 }
 
 # Every run that was asked for must have given its figures
-dict for {kind paths} $netlists {
-    foreach corner [dict get $corners $kind] {
-        if {![dict exists $results $kind $corner]} {
-            lappend failures "$kind $corner: no figures"
+dict for {view driver} $drivers {
+    foreach corner $corners {
+        if {![dict exists $results $view $corner]} {
+            lappend failures "$view $corner: no figures"
         }
     }
-    if {![dict exists $checked $kind]} {
-        lappend failures "$kind $check waveform check: no figures"
+    if {![dict exists $checked $view]} {
+        lappend failures "$view $check waveform check: no figures"
     }
 }
-foreach corner [dict get $corners channel] {
+foreach corner $corners {
     if {![dict exists $channel_results $corner]} {
         lappend failures "$corner channel: no figures"
     }
@@ -171,18 +168,17 @@ if {[dict size $channel_checked] == 0} {
 # ----------------------------------------------------------------------------
 
 set lines {}
-set skews {}
+set skews [dict create]
 set trails [dict create]
 lappend lines "skew    en - en_b at 50 %, positive means en after en_b"
 lappend lines "trail   ben - en and ben_b - en_b at 50 %, must be above 0"
 
-foreach {kind title} {bulk "bulk-switched gate" plain "plain gate"} {
-    lassign [dict get $netlists $kind] driver load
+set phases [ossamux::skew::phases]
+dict for {view driver} $drivers {
     lappend lines ""
-    lappend lines $title
+    lappend lines "gate_driver $view, tg_switch schematic as load"
     lappend lines "driver  [file normalize $driver]"
     lappend lines "load    [file normalize $load]"
-    set phases [ossamux::skew::phases $kind]
     set header [format "%-8s %-8s" corner sel]
     foreach phase $phases {
         append header [format " %9s" ${phase}_ps]
@@ -191,15 +187,13 @@ foreach {kind title} {bulk "bulk-switched gate" plain "plain gate"} {
     foreach phase $phases {
         append header [format " %11s" ${phase}_10_90]
     }
-    if {"ben" in $phases} {
-        append header [format " %11s %11s" ben_trail ben_b_trail]
-    }
+    append header [format " %11s %11s" ben_trail ben_b_trail]
     lappend lines $header
-    if {![dict exists $results $kind]} {
+    if {![dict exists $results $view]} {
         continue
     }
 
-    dict for {corner figures} [dict get $results $kind] {
+    dict for {corner figures} [dict get $results $view] {
         set edge_skews [dict create]
         dict for {edge row} $figures {
             set text [format "%-8s %-8s" $corner $edge]
@@ -210,35 +204,31 @@ foreach {kind title} {bulk "bulk-switched gate" plain "plain gate"} {
             foreach phase $phases {
                 append text [format " %11.1f" [dict get $row ${phase}_edge_ps]]
             }
-            if {"ben" in $phases} {
-                append text [format " %11.1f %11.1f" [dict get $row ben_trail_ps] [dict get $row ben_b_trail_ps]]
-                foreach body {ben ben_b} {
-                    dict set trails "$corner $edge $body" [dict get $row ${body}_trail_ps]
-                }
-            }
+            append text [format " %11.1f %11.1f" [dict get $row ben_trail_ps] [dict get $row ben_b_trail_ps]]
             lappend lines $text
+            foreach body {ben ben_b} {
+                dict set trails $view "$corner $edge $body" [dict get $row ${body}_trail_ps]
+            }
             dict set edge_skews $edge [dict get $row skew_ps]
-            lappend skews [dict get $row skew_ps]
+            dict lappend skews $view [dict get $row skew_ps]
 
             # an edge taken from the wrong sel transition lands about 5 ns off
             foreach phase $phases {
                 set delay [dict get $row ${phase}_ps]
                 if {$delay <= 0 || $delay > $longest} {
                     lappend failures [format "%s %s %s sel: %s delay %.1f ps lies outside 0 to %g ps" \
-                        $kind $corner $edge $phase $delay $longest]
+                        $view $corner $edge $phase $delay $longest]
                 }
             }
         }
         foreach broken [ossamux::skew::verdict $edge_skews $limit] {
-            lappend failures "$kind $corner: $broken"
+            lappend failures "$view $corner: $broken"
         }
-        if {"ben" in $phases} {
-            if {[catch {ossamux::skew::trail_verdict $figures} broken]} {
-                lappend failures "$kind $corner: $broken"
-            } else {
-                foreach line $broken {
-                    lappend failures "$kind $corner: $line"
-                }
+        if {[catch {ossamux::skew::trail_verdict $figures} broken]} {
+            lappend failures "$view $corner: $broken"
+        } else {
+            foreach line $broken {
+                lappend failures "$view $corner: $line"
             }
         }
     }
@@ -248,25 +238,41 @@ foreach {kind title} {bulk "bulk-switched gate" plain "plain gate"} {
 # Gates of the extracted channel
 # ----------------------------------------------------------------------------
 
+set groups {main_n dummy_n main_p dummy_p body_ben body_ben_b}
 lappend lines ""
-lappend lines "plain gate, channel"
+lappend lines "mux_channel extracted"
 lappend lines "channel [file normalize $channel]"
-lappend lines "gate delays at the devices, least / mean / greatest in ps; skews of the means"
-lappend lines [format "%-8s %-8s %-20s %-20s %-20s %-20s %9s %9s %9s" corner sel \
-    main_n dummy_n main_p dummy_p n_p_ps n_dum_ps p_dum_ps]
+lappend lines "gate delays from sel, least / mean / greatest in ps; skews of the group means"
+lappend lines "trail   body_ben - main_n and body_ben_b - main_p, earliest body gate less latest main gate, must be above 0"
+set header [format "%-8s %-8s" corner sel]
+foreach group $groups {
+    append header [format " %-20s" $group]
+}
+append header [format " %9s %9s %9s %11s %11s" n_p_ps n_dum_ps p_dum_ps ben_trail ben_b_trail]
+lappend lines $header
 dict for {corner figures} $channel_results {
     dict for {edge row} $figures {
-        set cells {}
-        foreach group {main_n dummy_n main_p dummy_p} {
+        set text [format "%-8s %-8s" $corner $edge]
+        foreach group $groups {
             lassign [dict get $row $group] least greatest mean
-            lappend cells [format "%5.0f/%5.0f/%5.0f" $least $mean $greatest]
+            append text [format " %-20s" [format "%.1f/%.1f/%.1f" $least $mean $greatest]]
+
+            # an edge taken from the wrong sel transition lands about 5 ns off
+            if {$least <= 0 || $greatest > $longest} {
+                lappend failures [format "%s %s sel channel: %s delays %.1f to %.1f ps leave 0 to %g ps" \
+                    $corner $edge $group $least $greatest $longest]
+            }
         }
-        lappend lines [format "%-8s %-8s %-20s %-20s %-20s %-20s %9.1f %9.1f %9.1f" \
-            $corner $edge {*}$cells [dict get $row nfet_pfet_ps] \
-            [dict get $row nfet_dummy_ps] [dict get $row pfet_dummy_ps]]
+        append text [format " %9.1f %9.1f %9.1f %11.1f %11.1f" [dict get $row nfet_pfet_ps] \
+            [dict get $row nfet_dummy_ps] [dict get $row pfet_dummy_ps] \
+            [dict get $row ben_trail_ps] [dict get $row ben_b_trail_ps]]
+        lappend lines $text
+        foreach body {ben ben_b} {
+            dict set trails channel "$corner $edge $body" [dict get $row ${body}_trail_ps]
+        }
         foreach figure {nfet_pfet_ps nfet_dummy_ps pfet_dummy_ps} {
             set value [dict get $row $figure]
-            lappend skews $value
+            dict lappend skews channel $value
             if {abs($value) > $limit} {
                 lappend failures [format "%s %s sel channel %s: |%.1f| ps over %g ps" \
                     $corner $edge $figure $value $limit]
@@ -277,6 +283,13 @@ dict for {corner figures} $channel_results {
                 $corner [dict get $row nfet_pfet_ps]]
         }
     }
+    if {[catch {ossamux::skew::trail_verdict $figures} broken]} {
+        lappend failures "$corner channel gates: $broken"
+    } else {
+        foreach line $broken {
+            lappend failures "$corner channel gates: $line"
+        }
+    }
 }
 
 # ----------------------------------------------------------------------------
@@ -284,48 +297,59 @@ dict for {corner figures} $channel_results {
 # ----------------------------------------------------------------------------
 
 lappend lines ""
-if {[llength $skews] > 0} {
-    lappend lines [format "worst skew %.1f ps, limit %g ps" [ossamux::skew::worst $skews] $limit]
-}
-if {[dict size $trails] > 0} {
-    lassign [ossamux::skew::least_trail $trails] label least
-    lappend lines [format "least body trail %.1f ps (%s), must be above 0" $least $label]
+foreach view {schematic extracted channel} {
+    if {[dict exists $skews $view]} {
+        lappend lines [format "%-10s worst skew %.1f ps, limit %g ps" \
+            $view [ossamux::skew::worst [dict get $skews $view]] $limit]
+    }
+    if {[dict exists $trails $view]} {
+        lassign [ossamux::skew::least_trail [dict get $trails $view]] label least
+        lappend lines [format "%-10s least body trail %.1f ps (%s), must be above 0" \
+            $view $least $label]
+    }
 }
 
-dict for {kind rows} $checked {
+# Difference of a figure found in the waveform from its meas figure
+proc compare {label measured found} {
+    global lines failures tolerance
+    set difference [expr {$found - $measured}]
+    lappend lines [format "  %-34s meas %8.1f  waveform %8.1f  difference %6.2f" \
+        $label $measured $found $difference]
+    if {abs($difference) > $tolerance} {
+        lappend failures [format "%s: waveform %.1f ps against meas %.1f ps" $label $found $measured]
+    }
+}
+
+dict for {view rows} $checked {
     lappend lines ""
-    lappend lines "check of the $kind driver at $check, crossings from the waveform in Tcl (own run), tolerance $tolerance ps"
+    lappend lines "check of the $view driver at $check, crossings from the waveform in Tcl (own run), tolerance $tolerance ps"
     dict for {edge row} $rows {
         dict for {figure found} $row {
-            if {![dict exists $results $kind $check $edge $figure]} {
-                lappend failures "$kind $check $edge $figure: no meas figure to check"
+            if {![dict exists $results $view $check $edge $figure]} {
+                lappend failures "$view $check $edge $figure: no meas figure to check"
                 continue
             }
-            set measured [dict get $results $kind $check $edge $figure]
-            set difference [expr {$found - $measured}]
-            lappend lines [format "  %-8s %-14s meas %8.1f  waveform %8.1f  difference %6.2f" \
-                $edge $figure $measured $found $difference]
-            if {abs($difference) > $tolerance} {
-                lappend failures [format "%s %s %s %s: waveform %.1f ps against meas %.1f ps" \
-                    $kind $check $edge $figure $found $measured]
-            }
+            compare "$view $edge $figure" [dict get $results $view $check $edge $figure] $found
         }
     }
 }
 
-if {[dict size $channel_checked] > 0 && [info exists channel_values]} {
+if {[dict size $channel_checked] > 0 && [dict exists $channel_results $check]} {
     lappend lines ""
-    lappend lines "check of the channel at $check, first gate of each group from the waveform (own run), tolerance $tolerance ps"
+    lappend lines "check of the channel at $check, every gate from the waveform in Tcl (own run), tolerance $tolerance ps"
     dict for {edge row} $channel_checked {
-        dict for {group found} $row {
-            set measured [expr {([dict get $channel_values [string tolower "g_${group}_0_$edge"]] \
-                - [dict get $channel_values sel_$edge]) * 1e12}]
-            set difference [expr {$found - $measured}]
-            lappend lines [format "  %-8s %-14s meas %8.1f  waveform %8.1f  difference %6.2f" \
-                $edge $group $measured $found $difference]
-            if {abs($difference) > $tolerance} {
-                lappend failures [format "%s %s %s gate: waveform %.1f ps against meas %.1f ps" \
-                    $check $edge $group $found $measured]
+        dict for {figure found} $row {
+            if {![dict exists $channel_results $check $edge $figure]} {
+                lappend failures "channel $check $edge $figure: no meas figure to check"
+                continue
+            }
+            set measured [dict get $channel_results $check $edge $figure]
+            if {$figure in $groups} {
+                foreach part {least greatest mean} value $found reference $measured {
+                    compare "channel $edge $figure $part" $reference $value
+                }
+            } else {
+                compare "channel $edge $figure" $measured $found
             }
         }
     }

@@ -179,7 +179,7 @@ test skew-trail-missing-edge {a corner without the falling edge fails} -body {
     ossamux::skew::trail_verdict [dict remove [trails 30.0 30.0 30.0 30.0] falling]
 } -returnCodes error -result {no ben trail at the falling edge}
 
-test skew-trail-plain {figures of the plain gate carry no trail and fail} -body {
+test skew-trail-none {figures without any trail fail} -body {
     ossamux::skew::trail_verdict {rising {skew_ps -12.0} falling {skew_ps -20.0}}
 } -returnCodes error -result {no ben trail at the rising edge}
 
@@ -209,8 +209,8 @@ test skew-least-trail-garbled {a trail that is no number fails} -body {
 # Figures from measures and waveforms
 # ----------------------------------------------------------------------------
 
-# meas values of one corner of the bulk gate, delays in s from sel at
-# each edge: en, en_b, ben, ben_b
+# meas values of one corner, delays in s from sel at each edge: en, en_b,
+# ben, ben_b
 proc sample {} {
     set values [dict create sel_rising 1.1e-9 sel_falling 6.1e-9]
     foreach {edge start delays} {
@@ -226,23 +226,18 @@ proc sample {} {
     return $values
 }
 
-# the same without the body phases
-proc plain_sample {} {
-    dict filter [sample] script {name value} {expr {![string match ben* $name]}}
-}
-
 proc rounded {figures edge names} {
     lmap name $names {format %.1f [dict get $figures $edge $name]}
 }
 
 test skew-figures-sign {en after en_b gives a positive skew} -body {
-    set figures [ossamux::skew::figures bulk [sample]]
+    set figures [ossamux::skew::figures [sample]]
     list {*}[rounded $figures rising {skew_ps en_ps en_edge_ps}] \
          {*}[rounded $figures falling {skew_ps en_ps}]
 } -result {30.0 250.0 100.0 -30.0 200.0}
 
 test skew-figures-trail {each body trail is taken against its own gate phase, at each edge} -body {
-    set figures [ossamux::skew::figures bulk [sample]]
+    set figures [ossamux::skew::figures [sample]]
     list {*}[rounded $figures rising {ben_trail_ps ben_b_trail_ps}] \
          {*}[rounded $figures falling {ben_trail_ps ben_b_trail_ps}]
 } -result {50.0 40.0 15.0 60.0}
@@ -250,46 +245,41 @@ test skew-figures-trail {each body trail is taken against its own gate phase, at
 test skew-figures-leading {a body phase that crosses before its gate phase fails the verdict} -body {
     set values [sample]
     dict set values ben_falling_50 [expr {6.1e-9 + 190e-12}]
-    set figures [ossamux::skew::figures bulk $values]
+    set figures [ossamux::skew::figures $values]
     ossamux::skew::trail_verdict $figures
 } -result {{falling sel: ben trails en by -10.0 ps, not above 0}}
 
 test skew-figures-little {a body phase 0.5 ps after its gate phase passes the verdict} -body {
     set values [sample]
     dict set values ben_b_rising_50 [expr {1.1e-9 + 220.5e-12}]
-    set figures [ossamux::skew::figures bulk $values]
+    set figures [ossamux::skew::figures $values]
     list [rounded $figures rising ben_b_trail_ps] [ossamux::skew::trail_verdict $figures]
 } -result {0.5 {}}
 
 test skew-figures-missing {a missing body measure fails} -body {
-    ossamux::skew::figures bulk [dict remove [sample] ben_b_falling_50]
+    ossamux::skew::figures [dict remove [sample] ben_b_falling_50]
 } -returnCodes error -result {measure ben_b_falling_50 is missing}
 
 test skew-figures-garbled {a body measure that is no number fails} -body {
     set values [sample]
     dict set values ben_rising_50 failed
-    ossamux::skew::figures bulk $values
+    ossamux::skew::figures $values
 } -returnCodes error -result {measure ben_rising_50 is not a number: 'failed'}
 
-test skew-figures-plain {the plain gate has no body phases and no trails} -body {
-    set figures [ossamux::skew::figures plain [plain_sample]]
-    list [dict exists $figures rising ben_trail_ps] [rounded $figures rising skew_ps]
-} -result {0 30.0}
+test skew-figures-no-body {values without the body phases fail} -body {
+    ossamux::skew::figures [dict filter [sample] script {name value} {
+        expr {![string match ben* $name]}
+    }]
+} -returnCodes error -result {measure ben_rising_50 is missing}
 
-test skew-figures-kind {an unknown gate fails} -body {
-    ossamux::skew::figures mixed [sample]
-} -returnCodes error -result {gate must be bulk or plain, not 'mixed'}
+test skew-names {the body phases are measured at both edges and three levels} -body {
+    set names [ossamux::skew::names]
+    list [llength $names] [expr {"ben_b_falling_90" in $names}] [lindex $names 0]
+} -result {26 1 sel_rising}
 
-test skew-names {the bulk gate measures the body phases, the plain gate does not} -body {
-    set bulk [ossamux::skew::names bulk]
-    set plain [ossamux::skew::names plain]
-    list [llength $bulk] [expr {"ben_b_falling_90" in $bulk}] \
-         [llength $plain] [expr {"ben_rising_50" in $plain}]
-} -result {26 1 14 0}
-
-test skew-phases {driver outputs of each gate} -body {
-    list [ossamux::skew::phases bulk] [ossamux::skew::phases plain]
-} -result {{en en_b ben ben_b} {en en_b}}
+test skew-phases {driver outputs} -body {
+    ossamux::skew::phases
+} -result {en en_b ben ben_b}
 
 test skew-measures-parse {printed measures are read by name} -body {
     ossamux::skew::measures [ossamux::ngspice::parse "sel_rising          =  1.100000e-09\nother = 3\nNote: Simulation executed from .control section \n"] sel_rising
@@ -350,23 +340,18 @@ proc edges {name {columns {sel en en_b ben ben_b}}} {
 }
 
 test skew-waveform-crossings {skews and trails found from a waveform keep their sense} -body {
-    set figures [ossamux::skew::from_waveform bulk [edges edges.txt]]
+    set figures [ossamux::skew::from_waveform [edges edges.txt]]
     list {*}[rounded $figures rising {skew_ps ben_trail_ps ben_b_trail_ps}] \
          {*}[rounded $figures falling {skew_ps ben_trail_ps ben_b_trail_ps}]
 } -result {-200.0 400.0 200.0 -200.0 400.0 200.0}
 
-test skew-waveform-plain {a plain waveform needs no body columns} -body {
-    set figures [ossamux::skew::from_waveform plain [edges plain.txt {sel en en_b}]]
-    list [rounded $figures falling skew_ps] [dict exists $figures falling ben_trail_ps]
-} -result {-200.0 0}
-
-test skew-waveform-no-body {a bulk waveform without ben_b fails} -body {
-    ossamux::skew::from_waveform bulk [edges no_body.txt {sel en en_b ben}]
+test skew-waveform-no-body {a waveform without ben_b fails} -body {
+    ossamux::skew::from_waveform [edges no_body.txt {sel en en_b ben}]
 } -returnCodes error -match glob -result {*has no column v(ben_b)}
 
 test skew-wave-file {the waveform lies beside the run's log} -body {
-    ossamux::skew::wave_file {figures {} log /runs/worker_2/bulk_tt_wave.log} bulk_tt_wave
-} -result /runs/worker_2/bulk_tt_wave.txt
+    ossamux::skew::wave_file {figures {} log /runs/worker_2/schematic_tt_wave.log} schematic_tt_wave
+} -result /runs/worker_2/schematic_tt_wave.txt
 
 test skew-simulate-missing {a deck that is not there fails before any run} -body {
     ossamux::skew::simulate [file join $scratch runs] [list [file join $scratch no_such.sp]]
@@ -393,10 +378,10 @@ test skew-simulate-workers {the default worker count is OSSAMUX_WORKERS, as in m
 # ----------------------------------------------------------------------------
 
 set cases [file join $root tests cases]
-set driver       [file join $cases skew_gate_driver.spice]
-set load         [file join $cases skew_tg_switch.spice]
-set plain_driver [file join $cases skew_plain_driver.spice]
-set plain_load   [file join $cases skew_plain_switch.spice]
+set driver           [file join $cases skew_gate_driver.spice]
+set extracted_driver [file join $cases skew_extracted_driver.spice]
+set load             [file join $cases skew_tg_switch.spice]
+set plain_driver     [file join $cases skew_plain_driver.spice]
 
 proc slurp {path} {
     set handle [open $path r]
@@ -421,8 +406,8 @@ test skew-ports-missing-file {a missing netlist fails} -body {
     ossamux::skew::ports [file join $scratch none.spice] gate_driver
 } -returnCodes error -match glob -result {netlist * cannot be read}
 
-test skew-deck-bulk {the bulk deck wires the body phases and measures them against sel} -body {
-    set path [ossamux::skew::deck tt bulk $driver $load [file join $scratch decks] meas]
+test skew-deck-schematic {the deck wires the body phases and measures them against sel} -body {
+    set path [ossamux::skew::deck tt schematic $driver $load [file join $scratch decks] meas]
     set text [slurp $path]
     list [file tail $path] \
          [regexp {\nxdriver sel en en_b ben ben_b vdd vss gate_driver\n} $text] \
@@ -432,53 +417,56 @@ test skew-deck-bulk {the bulk deck wires the body phases and measures them again
          [regexp {meas tran ben_falling_10 when v\(ben\)=0.18 fall=1} $text] \
          [regexp {meas tran ben_b_falling_90 when v\(ben_b\)=1.62 rise=1} $text] \
          [regexp -all {meas tran } $text]
-} -result {bulk_tt_meas.sp 1 1 1 1 1 1 26}
+} -result {schematic_tt_meas.sp 1 1 1 1 1 1 26}
 
-test skew-deck-plain {the plain deck uses the plain cells and no body phase} -body {
-    set text [slurp [ossamux::skew::deck ss_cold plain $plain_driver $plain_load \
-        [file join $scratch decks] meas]]
-    list [regexp {\nxdriver sel en en_b vdd vss plain_driver\n} $text] \
-         [regexp {\nxswitch in out en en_b vdd vss plain_switch\n} $text] \
-         [regexp {ben} $text] [regexp -all {meas tran } $text]
-} -result {1 1 0 14}
+test skew-deck-extracted {the extracted driver gets a deck of its own name, solved by KLU} -body {
+    set path [ossamux::skew::deck ff_hot extracted $extracted_driver $load \
+        [file join $scratch decks] meas]
+    set text [slurp $path]
+    list [file tail $path] \
+         [regexp "\n.include [file normalize $extracted_driver]\n" $text] \
+         [regexp {\nxdriver sel en en_b ben ben_b vdd vss gate_driver\n} $text] \
+         [regexp {\n\.options klu\n\.tran 1e-12 11e-9 0 5p\n} $text] \
+         [regexp {\n\.temp 85\n} $text] [regexp -all {meas tran } $text]
+} -result {extracted_ff_hot_meas.sp 1 1 1 1 26}
 
 test skew-deck-wave {the wave deck writes every phase to a file named after it} -body {
-    set text [slurp [ossamux::skew::deck tt bulk $driver $load [file join $scratch decks] wave]]
-    regexp {wrdata bulk_tt_wave.txt v\(sel\) v\(en\) v\(en_b\) v\(ben\) v\(ben_b\)} $text
+    set text [slurp [ossamux::skew::deck tt schematic $driver $load [file join $scratch decks] wave]]
+    regexp {wrdata schematic_tt_wave.txt v\(sel\) v\(en\) v\(en_b\) v\(ben\) v\(ben_b\)} $text
 } -result 1
 
 test skew-deck-old-ports {a gate_driver with the old ports is refused} -body {
     regsub {sel en en_b ben ben_b vdd vss} [slurp $driver] {sel en en_b vdd vss} text
-    ossamux::skew::deck tt bulk [write old_driver.spice $text] $load $scratch meas
+    ossamux::skew::deck tt schematic [write old_driver.spice $text] $load $scratch meas
 } -returnCodes error -match glob -result {*gate_driver has ports {sel en en_b vdd vss}, the bench expects {sel en en_b ben ben_b vdd vss}}
 
 test skew-deck-port-order {a tg_switch with ben and ben_b swapped is refused} -body {
     regsub {\+ ben ben_b} [slurp $load] {+ ben_b ben} text
-    ossamux::skew::deck tt bulk $driver [write swapped_switch.spice $text] $scratch meas
+    ossamux::skew::deck tt schematic $driver [write swapped_switch.spice $text] $scratch meas
 } -returnCodes error -match glob -result {*tg_switch has ports {in out en en_b ben_b ben vdd vss}*}
 
-test skew-deck-wrong-cell {the plain driver given for the bulk gate is refused} -body {
-    ossamux::skew::deck tt bulk $plain_driver $load $scratch meas
+test skew-deck-wrong-cell {a netlist of the plain driver given as the driver is refused} -body {
+    ossamux::skew::deck tt schematic $plain_driver $load $scratch meas
 } -returnCodes error -match glob -result {*holds no subcircuit gate_driver}
 
-test skew-deck-kind {an unknown gate fails} -body {
-    ossamux::skew::deck tt mixed $driver $load $scratch meas
-} -returnCodes error -result {gate must be bulk or plain, not 'mixed'}
+test skew-deck-view {an unknown view fails} -body {
+    ossamux::skew::deck tt layout $driver $load $scratch meas
+} -returnCodes error -result {view must be schematic or extracted, not 'layout'}
 
 test skew-deck-style {an unknown deck style fails} -body {
-    ossamux::skew::deck tt bulk $driver $load $scratch log
+    ossamux::skew::deck tt schematic $driver $load $scratch log
 } -returnCodes error -result {deck style must be meas or wave, not 'log'}
 
 test skew-deck-corner {an unknown corner fails} -body {
-    ossamux::skew::deck ss_warm bulk $driver $load $scratch meas
+    ossamux::skew::deck ss_warm schematic $driver $load $scratch meas
 } -returnCodes error -match glob -result {unknown corner 'ss_warm'*}
 
 test skew-deck-missing-netlist {a missing driver netlist fails} -body {
-    ossamux::skew::deck tt bulk [file join $scratch no_such_driver.spice] $load $scratch meas
+    ossamux::skew::deck tt schematic [file join $scratch no_such_driver.spice] $load $scratch meas
 } -returnCodes error -match glob -result {netlist * cannot be read}
 
 test skew-deck-ss-cold {ss_cold reads the high resistance and capacitance files} -body {
-    set text [slurp [ossamux::skew::deck ss_cold bulk $driver $load $scratch meas]]
+    set text [slurp [ossamux::skew::deck ss_cold schematic $driver $load $scratch meas]]
     list [regexp {sky130.lib.spice ss\n} $text] [regexp {parameters_res_high} $text] \
          [regexp {parameters_cap_high} $text] [regexp {num_threads=1} $text]
 } -result {1 1 1 1}
@@ -487,35 +475,105 @@ test skew-deck-ss-cold {ss_cold reads the high resistance and capacitance files}
 # Gate groups of the extracted channel
 # ----------------------------------------------------------------------------
 
-set channel [file join $cases skew_plain_channel.spice]
+set channel [file join $cases skew_bulk_channel.spice]
+set plain_channel [file join $cases skew_plain_channel.spice]
 
-test skew-groups-classify {main and dummy gates are told apart, edges and driver left out} -body {
-    set groups [ossamux::skew::gate_groups $channel plain_channel]
+# Copy of the bulk channel with one line's pattern replaced
+proc edited {name pattern replacement} {
+    global channel
+    if {![regsub -line $pattern [slurp $channel] $replacement text]} {
+        error "pattern '$pattern' is not in the channel"
+    }
+    write $name $text
+}
+
+test skew-groups-classify {every gate group is found, edges and driver left out} -body {
+    set groups [ossamux::skew::gate_groups $channel mux_channel]
     list [dict get $groups main_n] [dict get $groups dummy_n] \
          [dict get $groups main_p] [dict get $groups dummy_p]
-} -result {{en__a_1t2 en__a_1t7} en_b__a_9t1 en_b__a_9t3 en__a_1t9}
+} -result {{en__a_163_n26t10 en__a_163_n26t11} en_b__a_2177_1664t12 {en_b__a_2177_1664t10 en_b__a_2177_1664t11} en__a_163_n26t12}
+
+test skew-groups-bodies {body switches are grouped by their gate phase, whatever their type} -body {
+    set groups [ossamux::skew::gate_groups $channel mux_channel]
+    list [dict get $groups body_ben] [dict get $groups body_ben_b] [dict size $groups]
+} -result {{ben__a_3010_1664t10 ben__a_3010_1664t11} {ben_b__a_3290_1664t10 ben_b__a_3290_1664t11} 6}
+
+test skew-groups-continued {a device line carried onto a + line is read} -body {
+    set path [edited continued.spice {^(X16 in__label3xt1 en__a_163_n26t10) } "\\1\n+ "]
+    dict get [ossamux::skew::gate_groups $path mux_channel] main_n
+} -result {en__a_163_n26t10 en__a_163_n26t11}
 
 test skew-groups-missing-group {a channel without a pfet dummy fails} -body {
-    regsub -line {^X4 .*$} [slurp $channel] {} text
-    ossamux::skew::gate_groups [write no_dummy.spice $text] plain_channel
+    ossamux::skew::gate_groups [edited no_dummy.spice {^X23 .*$} {}] mux_channel
 } -returnCodes error -match glob -result {*no dummy_p device found}
 
+test skew-groups-missing-ben {a channel without the switches on ben fails} -body {
+    regsub -all -line {^X2[47] .*$} [slurp $channel] {} text
+    ossamux::skew::gate_groups [write no_ben.spice $text] mux_channel
+} -returnCodes error -match glob -result {*no body_ben device found}
+
+test skew-groups-missing-ben-b {a channel without the switches on ben_b fails} -body {
+    regsub -all -line {^X2[56] .*$} [slurp $channel] {} text
+    ossamux::skew::gate_groups [write no_ben_b.spice $text] mux_channel
+} -returnCodes error -match glob -result {*no body_ben_b device found}
+
+test skew-groups-plain {the plain channel has no body switches and fails} -body {
+    ossamux::skew::gate_groups $plain_channel plain_channel
+} -returnCodes error -match glob -result {*no body_ben device found}
+
+test skew-groups-body-in-out {a body switch between in and out fails, in either order} -body {
+    set first [catch {ossamux::skew::gate_groups [edited through.spice \
+        {^X24 xswitch_nbody__a_40_12t4 } {X24 out__label4xt9 }] mux_channel} one]
+    set second [catch {ossamux::skew::gate_groups [edited through_swapped.spice \
+        {^X26 (\S+) (\S+) in__label3xt7 } {X26 in__label3xt8 \2 out__label4xt9 }] mux_channel} two]
+    list $first [string match {*X24 is gated by ben, but both its ends are on in or out} $one] \
+         $second [string match {*X26 is gated by ben_b, but both its ends are on in or out} $two]
+} -result {1 1 1 1}
+
+test skew-groups-body-out-out {a device on ben with both ends on out fails} -body {
+    ossamux::skew::gate_groups [edited out_out.spice \
+        {^X27 xswitch_pbody__a_900_12t6 (\S+) vdd__label2xt19 } {X27 out__label4xt9 \1 out__label4xt10 }] \
+        mux_channel
+} -returnCodes error -match glob -result {*X27 is gated by ben, but both its ends are on in or out}
+
 test skew-groups-wrong-phase {a main nfet on en_b fails} -body {
-    regsub {X0 in__1 en__a_1t2} [slurp $channel] {X0 in__1 en_b__a_1t2} text
-    ossamux::skew::gate_groups [write wrong_phase.spice $text] plain_channel
-} -returnCodes error -match glob -result {*X0 is a main_n device with its gate on en_b}
+    ossamux::skew::gate_groups [edited wrong_phase.spice \
+        {^X16 in__label3xt1 en__a_163_n26t10 } {X16 in__label3xt1 en_b__a_163_n26t10 }] mux_channel
+} -returnCodes error -match glob -result {*X16 is a main_n device with its gate on en_b}
 
 test skew-groups-garbled {a device line with too few fields fails} -body {
-    regsub -line {^X3 .*$} [slurp $channel] {X3 in__7 en_b__a_9t3} text
-    ossamux::skew::gate_groups [write garbled.spice $text] plain_channel
-} -returnCodes error -match glob -result {*too few fields}
+    ossamux::skew::gate_groups [edited garbled.spice {^X25 .*$} {X25 xswitch_nbody__a_40_12t6}] mux_channel
+} -returnCodes error -match glob -result {*device line 'X25 xswitch_nbody__a_40_12t6' has too few fields}
 
-test skew-groups-old-name {the channel under its old name is not found} -body {
-    ossamux::skew::gate_groups $channel mux_channel
-} -returnCodes error -match glob -result {*holds no subcircuit mux_channel}
+test skew-groups-garbled-model {a device line cut inside its model name fails} -body {
+    ossamux::skew::gate_groups [edited cut_model.spice {^(X18 .*) sky130_fd_pr__pfet_01v8 .*$} \
+        {\1 sky130_fd_}] mux_channel
+} -returnCodes error -match glob -result {*X18 * is no device of the kit, and the channel must be flat}
+
+test skew-groups-transistor-nodes {a transistor line with a node missing fails} -body {
+    ossamux::skew::gate_groups [edited three_nodes.spice \
+        {^X17 out__label4xt2 (\S+) in__label3xt2 } {X17 out__label4xt2 \1 }] mux_channel
+} -returnCodes error -match glob -result {*transistor line 'X17 *' has 3 nodes, not 4}
+
+test skew-groups-garbled-element {a resistor line with too few fields fails} -body {
+    ossamux::skew::gate_groups [edited short_resistor.spice {^Rw6 .*$} {Rw6 en__a_163_n26n2}] mux_channel
+} -returnCodes error -match glob -result {*element line 'Rw6 en__a_163_n26n2' has too few fields}
+
+test skew-groups-unknown-line {a line that is no element fails} -body {
+    ossamux::skew::gate_groups [edited unknown.spice {^Cw3 .*$} {V9 ben_b__a_3290_1664n1 0 1.8}] mux_channel
+} -returnCodes error -match glob -result {*line 'V9 ben_b__a_3290_1664n1 0 1.8' is no device, resistor or capacitor}
+
+test skew-groups-hierarchical {a channel that instantiates its cells fails} -body {
+    ossamux::skew::gate_groups [edited hierarchical.spice {^X27 .*$} \
+        {xswitch in out en en_b ben ben_b vdd vss tg_switch}] mux_channel
+} -returnCodes error -match glob -result {*'xswitch in out en en_b ben ben_b vdd vss tg_switch' is no device of the kit, and the channel must be flat}
+
+test skew-groups-other-name {the channel under another name is not found} -body {
+    ossamux::skew::gate_groups $channel plain_channel
+} -returnCodes error -match glob -result {*holds no subcircuit plain_channel}
 
 test skew-groups-missing-file {a missing netlist fails} -body {
-    ossamux::skew::gate_groups [file join $scratch none.spice] plain_channel
+    ossamux::skew::gate_groups [file join $scratch none.spice] mux_channel
 } -returnCodes error -match glob -result {*cannot be read}
 
 test skew-spread-order {least, greatest and mean do not depend on order} -body {
@@ -530,48 +588,180 @@ test skew-spread-garbled {a value that is no number fails} -body {
     ossamux::skew::spread {1 two 3}
 } -returnCodes error -match glob -result {'two' is not a number}
 
+# ----------------------------------------------------------------------------
+# Channel figures
+# ----------------------------------------------------------------------------
+
+# Gates of a small channel, with two devices in the main nfet and each body
+# group
+set small {main_n {a b} dummy_n c main_p d dummy_p e body_ben {f g} body_ben_b h}
+
+# Channel measures in s from delays in ps after sel at 1 ns and 6 ns, given
+# as gate, rising delay, falling delay
+proc channel_values {delays} {
+    set values {sel_rising 1e-9 sel_falling 6e-9}
+    set index [dict create]
+    foreach {gate rising falling} $delays {
+        set group [dict get {a main_n b main_n c dummy_n d main_p e dummy_p
+            f body_ben g body_ben h body_ben_b} $gate]
+        dict incr index $group
+        set k [expr {[dict get $index $group] - 1}]
+        dict set values g_${group}_${k}_rising [expr {1e-9 + $rising * 1e-12}]
+        dict set values g_${group}_${k}_falling [expr {6e-9 + $falling * 1e-12}]
+    }
+    return $values
+}
+
 test skew-channel-sense {a main nfet later than its dummy gives a positive skew} -body {
-    set gates {main_n {a b} dummy_n c main_p d dummy_p e}
-    set values {sel_rising 1e-9 sel_falling 6e-9
-        g_main_n_0_rising 1.30e-9 g_main_n_1_rising 1.32e-9 g_dummy_n_0_rising 1.21e-9
-        g_main_p_0_rising 1.25e-9 g_dummy_p_0_rising 1.40e-9
-        g_main_n_0_falling 6.20e-9 g_main_n_1_falling 6.20e-9 g_dummy_n_0_falling 6.35e-9
-        g_main_p_0_falling 6.30e-9 g_dummy_p_0_falling 6.10e-9}
-    set figures [ossamux::skew::channel_figures $values $gates]
+    set figures [ossamux::skew::channel_figures [channel_values {
+        a 300 200  b 320 200  c 210 350  d 250 300  e 400 100
+        f 500 500  g 500 500  h 500 500
+    }] $small]
     list {*}[rounded $figures rising {nfet_dummy_ps nfet_pfet_ps pfet_dummy_ps}] \
          {*}[rounded $figures falling {nfet_dummy_ps pfet_dummy_ps}]
 } -result {100.0 60.0 -150.0 -150.0 200.0}
 
+test skew-channel-spread {each group gives its least, greatest and mean delay} -body {
+    set figures [ossamux::skew::channel_figures [channel_values {
+        a 300 200  b 320 210  c 210 350  d 250 300  e 400 100
+        f 480 400  g 520 440  h 500 500
+    }] $small]
+    lmap value [concat [dict get $figures rising main_n] [dict get $figures falling body_ben]] {
+        format %.1f $value
+    }
+} -result {300.0 320.0 310.0 400.0 440.0 420.0}
+
+test skew-channel-trail {each trail runs from the latest main gate to the earliest body gate} -body {
+    set figures [ossamux::skew::channel_figures [channel_values {
+        a 300 200  b 320 210  c 210 350  d 250 300  e 400 100
+        f 480 400  g 520 440  h 330 310
+    }] $small]
+    list {*}[rounded $figures rising {ben_trail_ps ben_b_trail_ps}] \
+         {*}[rounded $figures falling {ben_trail_ps ben_b_trail_ps}] \
+         [ossamux::skew::trail_verdict $figures]
+} -result {160.0 80.0 190.0 10.0 {}}
+
+test skew-channel-trail-negative {a body gate before the last main gate at one edge fails, in both orders} -body {
+    set verdicts {}
+    foreach delays {
+        {a 300 200  b 320 260  c 210 350  d 250 300  e 400 100  f 480 250  g 520 400  h 500 500}
+        {a 320 260  b 300 200  c 210 350  d 250 300  e 400 100  f 520 400  g 480 250  h 500 500}
+    } {
+        set figures [ossamux::skew::channel_figures [channel_values $delays] $small]
+        lappend verdicts [ossamux::skew::trail_verdict $figures]
+    }
+    set verdicts
+} -result {{{falling sel: ben trails en by -10.0 ps, not above 0}} {{falling sel: ben trails en by -10.0 ps, not above 0}}}
+
+test skew-channel-trail-tie {a body gate crossing with the last main gate fails} -body {
+    set figures [ossamux::skew::channel_figures [channel_values {
+        a 300 200  b 320 210  c 210 350  d 250 300  e 400 100
+        f 480 400  g 520 440  h 250 310
+    }] $small]
+    ossamux::skew::trail_verdict $figures
+} -result {{rising sel: ben_b trails en_b by 0.0 ps, not above 0}}
+
 test skew-channel-missing-measure {a gate measure that is missing fails} -body {
-    set gates {main_n a dummy_n c main_p d dummy_p e}
-    set values {sel_rising 1e-9 sel_falling 6e-9 g_main_n_0_rising 1.3e-9}
-    ossamux::skew::channel_figures $values $gates
-} -returnCodes error -result {measure g_dummy_n_0_rising is missing}
+    ossamux::skew::channel_figures [dict remove [channel_values {
+        a 300 200  b 320 210  c 210 350  d 250 300  e 400 100
+        f 480 400  g 520 440  h 330 310
+    }] g_body_ben_1_falling] $small
+} -returnCodes error -result {measure g_body_ben_1_falling is missing}
+
+test skew-channel-missing-group {gates without a body group fail} -body {
+    ossamux::skew::channel_names [dict remove $small body_ben_b]
+} -returnCodes error -result {no gates of group body_ben_b}
+
+test skew-channel-names {every gate is measured at both edges} -body {
+    set names [ossamux::skew::channel_names $small]
+    list [llength $names] [lrange $names 0 2] [lindex $names end]
+} -result {18 {sel_rising g_main_n_0_rising g_main_n_1_rising} g_body_ben_b_0_falling}
+
+# Channel waveform: every gate crosses 200 ps after sel and every body gate
+# 400 ps after it, at both edges
+proc channel_wave {name columns} {
+    set rows {
+        0       0   0   1.8 0   1.8
+        1e-9    0   0   1.8 0   1.8
+        1.2e-9  1.8 0   1.8 0   1.8
+        1.4e-9  1.8 1.8 0   0   1.8
+        1.6e-9  1.8 1.8 0   1.8 0
+        6e-9    1.8 1.8 0   1.8 0
+        6.2e-9  0   1.8 0   1.8 0
+        6.4e-9  0   0   1.8 1.8 0
+        6.6e-9  0   0   1.8 0   1.8
+    }
+    set phase {a en b en c en_b d en_b e en f ben g ben h ben_b}
+    set lines [list " time v(sel) [lmap column $columns {string cat v(xchannel. $column )}]"]
+    foreach {t sel en en_b ben ben_b} $rows {
+        set level [dict create en $en en_b $en_b ben $ben ben_b $ben_b]
+        lappend lines " $t $sel [lmap column $columns {dict get $level [dict get $phase $column]}]"
+    }
+    write $name [join $lines \n]\n
+}
+
+test skew-channel-waveform {the waveform gives every gate's delay and the trails} -body {
+    set figures [ossamux::skew::channel_from_waveform \
+        [channel_wave channel.txt {a b c d e f g h}] $small]
+    list {*}[lmap value [dict get $figures rising main_n] {format %.1f $value}] \
+         {*}[rounded $figures falling {nfet_pfet_ps ben_trail_ps ben_b_trail_ps}]
+} -result {200.0 200.0 200.0 0.0 200.0 200.0}
+
+test skew-channel-waveform-case {gate columns are found whatever the case of the node} -body {
+    set figures [ossamux::skew::channel_from_waveform [channel_wave channel.txt {a b c d e f g h}] \
+        {main_n {A b} dummy_n c main_p D dummy_p e body_ben {f G} body_ben_b h}]
+    format %.1f [dict get $figures rising ben_trail_ps]
+} -result 200.0
+
+test skew-channel-waveform-missing {a waveform without a body gate fails} -body {
+    ossamux::skew::channel_from_waveform [channel_wave short.txt {a b c d e f g}] $small
+} -returnCodes error -match glob -result {*has no column v(xchannel.h)}
+
+# ----------------------------------------------------------------------------
+# Channel decks
+# ----------------------------------------------------------------------------
 
 test skew-channel-deck {the channel deck measures every gate on its own phase} -body {
-    set gates [ossamux::skew::gate_groups $channel plain_channel]
-    set path [ossamux::skew::channel_deck tt $channel plain_channel $gates [file join $scratch channel]]
+    set gates [ossamux::skew::gate_groups $channel mux_channel]
+    set path [ossamux::skew::channel_deck ss_hot $channel mux_channel $gates [file join $scratch channel]]
     set text [slurp $path]
     list [file tail $path] \
-         [regexp {\nxchannel in out sel vdd vss plain_channel\n} $text] \
+         [regexp {\nxchannel in out sel vdd vss mux_channel\n} $text] \
          [regexp -all {meas tran g_} $text] \
-         [regexp {g_main_n_1_falling when v\(xchannel.en__a_1t7\)=0.9 fall=1} $text] \
-         [regexp {g_dummy_n_0_falling when v\(xchannel.en_b__a_9t1\)=0.9 rise=1} $text] \
+         [regexp {g_main_n_1_falling when v\(xchannel.en__a_163_n26t11\)=0.9 fall=1} $text] \
+         [regexp {g_dummy_n_0_falling when v\(xchannel.en_b__a_2177_1664t12\)=0.9 rise=1} $text] \
+         [regexp {g_body_ben_1_rising when v\(xchannel.ben__a_3010_1664t11\)=0.9 rise=1} $text] \
+         [regexp {g_body_ben_b_0_rising when v\(xchannel.ben_b__a_3290_1664t10\)=0.9 fall=1} $text] \
+         [regexp {g_body_ben_b_1_falling when v\(xchannel.ben_b__a_3290_1664t11\)=0.9 rise=1} $text] \
+         [regexp {\n\.options klu\n} $text] [regexp {\n\.temp 85\n} $text] \
          [regexp {num_threads=1} $text]
-} -result {plain_channel_tt_meas.sp 1 10 1 1 1}
+} -result {mux_channel_ss_hot_meas.sp 1 20 1 1 1 1 1 1 1 1}
+
+test skew-channel-deck-wave {the wave deck writes sel and every gate} -body {
+    set gates [ossamux::skew::gate_groups $channel mux_channel]
+    set text [slurp [ossamux::skew::channel_deck tt $channel mux_channel $gates \
+        [file join $scratch channel] wave]]
+    regexp {\nwrdata mux_channel_tt_wave.txt ([^\n]*)\n} $text -> vectors
+    list [llength $vectors] [lindex $vectors 0] [lindex $vectors end] \
+         [regexp {\nlinearize v\(sel\) } $text]
+} -result {11 v(sel) v(xchannel.ben_b__a_3290_1664t11) 1}
 
 test skew-channel-deck-ports {a channel whose ports differ is refused} -body {
     regsub {in out sel vdd vss} [slurp $channel] {in out sel en en_b vdd vss} text
     set path [write wide_channel.spice $text]
-    ossamux::skew::channel_deck tt $path plain_channel \
-        [ossamux::skew::gate_groups $path plain_channel] $scratch
-} -returnCodes error -match glob -result {*plain_channel has ports {in out sel en en_b vdd vss}*}
+    ossamux::skew::channel_deck tt $path mux_channel \
+        [ossamux::skew::gate_groups $path mux_channel] $scratch
+} -returnCodes error -match glob -result {*mux_channel has ports {in out sel en en_b vdd vss}*}
+
+test skew-channel-deck-style {an unknown deck style fails} -body {
+    ossamux::skew::channel_deck tt $channel mux_channel $small $scratch log
+} -returnCodes error -result {deck style must be meas or wave, not 'log'}
 
 test skew-deck-no-pdk {an unset PDK_ROOT fails} -body {
     set saved $::env(PDK_ROOT)
     unset ::env(PDK_ROOT)
-    set status [catch {ossamux::skew::channel_deck tt $channel plain_channel \
-        [ossamux::skew::gate_groups $channel plain_channel] [file join $scratch nopdk]} message]
+    set status [catch {ossamux::skew::channel_deck tt $channel mux_channel \
+        [ossamux::skew::gate_groups $channel mux_channel] [file join $scratch nopdk]} message]
     set ::env(PDK_ROOT) $saved
     list $status $message
 } -result {1 {PDK_ROOT is not set}}
@@ -590,13 +780,13 @@ test skew-body-phases-swapped {a driver whose ben and ben_b are swapped fails at
     exec patch -p1 -d $copy -i [file join $root tests cases body_phases_swapped.patch] 2>@1
     exec tclsh [file join $copy bin ossamux] netlist [file join $copy cells sizes.txt] \
         [file join $copy build cells]
-    set deck [ossamux::skew::deck tt bulk [file join $copy build cells gate_driver.spice] \
+    set deck [ossamux::skew::deck tt schematic [file join $copy build cells gate_driver.spice] \
         [file join $copy build cells tg_switch.spice] [file join $copy decks] meas]
     set failed [catch {
         set result [dict get [ossamux::skew::simulate [file join $copy runs] [list $deck] 1] \
             [file rootname [file tail $deck]]]
-        set values [ossamux::skew::measures $result [ossamux::skew::names bulk]]
-        set verdict [ossamux::skew::trail_verdict [ossamux::skew::figures bulk $values]]
+        set values [ossamux::skew::measures $result [ossamux::skew::names]]
+        set verdict [ossamux::skew::trail_verdict [ossamux::skew::figures $values]]
     } message]
     expr {$failed || [llength $verdict] > 0}
 } -result 1

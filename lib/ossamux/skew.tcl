@@ -20,22 +20,15 @@ namespace eval ::ossamux::skew {
     variable input     0.9
     variable sample    1e-12
 
-    # Each driver with the switch it loads, by the ports of both
-    variable gates {
-        bulk {
-            driver        gate_driver
-            driver_ports  {sel en en_b ben ben_b vdd vss}
-            switch        tg_switch
-            switch_ports  {in out en en_b ben ben_b vdd vss}
-        }
-        plain {
-            driver        plain_driver
-            driver_ports  {sel en en_b vdd vss}
-            switch        plain_switch
-            switch_ports  {in out en en_b vdd vss}
-        }
-    }
+    # Driver and the switch it loads, by the ports of both
+    variable driver_cell   gate_driver
+    variable driver_ports  {sel en en_b ben ben_b vdd vss}
+    variable switch_cell   tg_switch
+    variable switch_ports  {in out en en_b ben ben_b vdd vss}
     variable channel_ports {in out sel vdd vss}
+
+    # Views of the driver, each run under its own name
+    variable views {schematic extracted}
 
     # name     sel
     variable edges {
@@ -87,13 +80,10 @@ proc ::ossamux::skew::Expect {path cell expected} {
     }
 }
 
-# Driver outputs of a gate
-proc ::ossamux::skew::phases {kind} {
-    variable gates
-    if {![dict exists $gates $kind]} {
-        return -code error "gate must be [join [dict keys $gates] { or }], not '$kind'"
-    }
-    return [lmap port [dict get $gates $kind driver_ports] {
+# Driver outputs
+proc ::ossamux::skew::phases {} {
+    variable driver_ports
+    return [lmap port $driver_ports {
         if {$port in {sel vdd vss}} continue
         set port
     }]
@@ -133,6 +123,11 @@ proc ::ossamux::skew::Opening {title devices} {
     lappend body "vin    in   0  $input"
     lappend body "cout   out  0  1p"
     lappend body {*}$devices
+
+    # KLU runs an rc-extracted channel about twice as fast as the default
+    # sparse solver, with crossings within 0.01 ps. Every view uses it, so
+    # that the views differ in their netlists alone.
+    lappend body ".options klu"
     lappend body ".tran $sample $stop 0 5p"
     return [dict create title $title body $body control [list run]]
 }
@@ -152,23 +147,30 @@ proc ::ossamux::skew::Wave {name vectors} {
         "wrdata $name.txt [join $vectors]"]
 }
 
-# Deck of a driver and its load, written as FOLDER/KIND_CORNER_STYLE.sp.
-# Style meas prints the crossings, style wave writes the waveforms.
-proc ::ossamux::skew::deck {corner kind driver load folder style} {
-    variable gates
+# Deck of a view of the driver and its load, written as
+# FOLDER/VIEW_CORNER_STYLE.sp. Style meas prints the crossings, style wave
+# writes the waveforms.
+proc ::ossamux::skew::deck {corner view driver load folder style} {
+    variable driver_cell
+    variable driver_ports
+    variable switch_cell
+    variable switch_ports
+    variable views
     variable edges
+    if {$view ni $views} {
+        return -code error "view must be [join $views { or }], not '$view'"
+    }
     if {$style ni {meas wave}} {
         return -code error "deck style must be meas or wave, not '$style'"
     }
-    set phases [phases $kind]
-    set gate [dict get $gates $kind]
-    Expect $driver [dict get $gate driver] [dict get $gate driver_ports]
-    Expect $load [dict get $gate switch] [dict get $gate switch_ports]
+    set phases [phases]
+    Expect $driver $driver_cell $driver_ports
+    Expect $load $switch_cell $switch_ports
 
-    set name ${kind}_${corner}_$style
-    set bench [Opening "phase skew, [dict get $gate driver]" [list \
-        "xdriver [dict get $gate driver_ports] [dict get $gate driver]" \
-        "xswitch [dict get $gate switch_ports] [dict get $gate switch]"]]
+    set name ${view}_${corner}_$style
+    set bench [Opening "phase skew, $driver_cell $view" [list \
+        "xdriver $driver_ports $driver_cell" \
+        "xswitch $switch_ports $switch_cell"]]
     set lines {}
     if {$style eq "meas"} {
         foreach {edge sel} $edges {
@@ -388,10 +390,10 @@ proc ::ossamux::skew::Value {values name} {
 }
 
 # Delays, skews, 10-90 % edges and body trails in ps
-proc ::ossamux::skew::figures {kind values} {
+proc ::ossamux::skew::figures {values} {
     variable edges
     variable bodies
-    set phases [phases $kind]
+    set phases [phases]
     set result [dict create]
     foreach {edge sel} $edges {
         set start [Value $values sel_$edge]
@@ -406,22 +408,20 @@ proc ::ossamux::skew::figures {kind values} {
         dict set result $edge skew_ps \
             [expr {([dict get $middle en] - [dict get $middle en_b]) * 1e12}]
         foreach {body gate} $bodies {
-            if {$body in $phases} {
-                dict set result $edge ${body}_trail_ps \
-                    [expr {([dict get $middle $body] - [dict get $middle $gate]) * 1e12}]
-            }
+            dict set result $edge ${body}_trail_ps \
+                [expr {([dict get $middle $body] - [dict get $middle $gate]) * 1e12}]
         }
     }
     return $result
 }
 
 # Measure names
-proc ::ossamux::skew::names {kind} {
+proc ::ossamux::skew::names {} {
     variable edges
     set names {}
     foreach {edge sel} $edges {
         lappend names sel_$edge
-        foreach phase [phases $kind] {
+        foreach phase [phases] {
             foreach tag {10 50 90} {
                 lappend names ${phase}_${edge}_$tag
             }
@@ -431,10 +431,10 @@ proc ::ossamux::skew::names {kind} {
 }
 
 # Delays, skews and trails from a waveform
-proc ::ossamux::skew::from_waveform {kind path} {
+proc ::ossamux::skew::from_waveform {path} {
     variable edges
     variable bodies
-    set phases [phases $kind]
+    set phases [phases]
     set columns [waveform $path]
     foreach name [list time v(sel) {*}[lmap phase $phases {string cat v( $phase )}]] {
         if {![dict exists $columns $name]} {
@@ -454,10 +454,8 @@ proc ::ossamux::skew::from_waveform {kind path} {
         }
         dict set result $edge skew_ps [expr {([dict get $found en] - [dict get $found en_b]) * 1e12}]
         foreach {body gate} $bodies {
-            if {$body in $phases} {
-                dict set result $edge ${body}_trail_ps \
-                    [expr {([dict get $found $body] - [dict get $found $gate]) * 1e12}]
-            }
+            dict set result $edge ${body}_trail_ps \
+                [expr {([dict get $found $body] - [dict get $found $gate]) * 1e12}]
         }
     }
     return $result
@@ -467,15 +465,25 @@ proc ::ossamux::skew::from_waveform {kind path} {
 # Gates of the switch devices in the extracted channel
 # ----------------------------------------------------------------------------
 
-# Phase and sense of each gate group. The main nfet shares en with the pfet
-# dummy, and the main pfet shares en_b with the nfet dummy.
+# Phase of each gate group. The main nfet shares en with the pfet dummy, and
+# the main pfet shares en_b with the nfet dummy. Body switches are grouped by
+# their gate phase alone, because the extracted names of the body nets are
+# not fixed.
 namespace eval ::ossamux::skew {
-    # group    phase
+    # group        phase
     variable groups {
-        main_n   en
-        dummy_n  en_b
-        main_p   en_b
-        dummy_p  en
+        main_n       en
+        dummy_n      en_b
+        main_p       en_b
+        dummy_p      en
+        body_ben     ben
+        body_ben_b   ben_b
+    }
+
+    # body     body group    main group it trails
+    variable gate_trails {
+        ben      body_ben      main_n
+        ben_b    body_ben_b    main_p
     }
 }
 
@@ -486,9 +494,12 @@ proc ::ossamux::skew::Net {node} {
     return $net
 }
 
-# Gate nodes of each group, from the subcircuit of a flat extracted netlist
+# Gate nodes of each group, from the subcircuit of a flat extracted netlist.
+# Every line of the subcircuit must be a comment, a resistor, a capacitor or
+# a device of the kit, so that a hierarchical or garbled netlist fails.
 proc ::ossamux::skew::gate_groups {path cell} {
     variable groups
+    variable bodies
     if {![file readable $path]} {
         return -code error "netlist $path cannot be read"
     }
@@ -504,30 +515,72 @@ proc ::ossamux::skew::gate_groups {path cell} {
     set inside 0
     set seen 0
     foreach line [split $text \n] {
-        if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} {
+        set line [string trim $line]
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [string equal -nocase [lindex $words 1] $cell]} {
             set inside 1
             set seen 1
             continue
         }
-        if {[regexp -nocase {^\.ends} $line]} {
+        if {!$inside || $line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {$first eq ".ends"} {
             set inside 0
             continue
         }
-        if {!$inside || ![regexp -nocase {^x} $line]} {
-            continue
+
+        # parasitics
+        switch -- [string index $first 0] {
+            r - c {
+                if {[llength $words] < 4} {
+                    return -code error "$path: element line '$line' has too few fields"
+                }
+                continue
+            }
+            x {}
+            default {
+                return -code error "$path: line '$line' is no device, resistor or capacitor"
+            }
         }
-        if {[llength $line] < 6} {
+
+        # device: nodes, then the model, then the parameters
+        set nodes {}
+        foreach word $words {
+            if {[string match *=* $word]} {
+                break
+            }
+            lappend nodes $word
+        }
+        if {[llength $nodes] < 4} {
             return -code error "$path: device line '$line' has too few fields"
         }
-        lassign $line name drain gate source body model
-        switch -glob -- $model {
+        set model [lindex $nodes end]
+        set nodes [lrange $nodes 1 end-1]
+        if {![string match -nocase sky130_fd_pr__* $model]} {
+            return -code error "$path: '$line' is no device of the kit, and the channel must be flat"
+        }
+        switch -glob -- [string tolower $model] {
             *nfet_01v8 { set type n }
             *pfet_01v8 { set type p }
             default    { continue }
         }
+        if {[llength $nodes] != 4} {
+            return -code error "$path: transistor line '$line' has [llength $nodes] nodes, not 4"
+        }
+        lassign $nodes drain gate source
+        set name [lindex $words 0]
+
+        # group by the nets of the ends and the gate
         set ends [lsort [list [Net $drain] [Net $source]]]
         set phase [Net $gate]
-        if {$ends eq {in out}} {
+        if {[dict exists $bodies $phase]} {
+            if {[lindex $ends 0] in {in out} && [lindex $ends 1] in {in out}} {
+                return -code error "$path: $name is gated by $phase, but both its ends are on in or out"
+            }
+            set group body_$phase
+        } elseif {$ends eq {in out}} {
             set group main_$type
         } elseif {$ends eq {out out} && $phase in {en en_b}} {
             set group dummy_$type
@@ -581,9 +634,26 @@ proc ::ossamux::skew::Measure {group index edge} {
     return [string tolower "g_${group}_${index}_$edge"]
 }
 
+# Group, index and node of every gate, in group order
+proc ::ossamux::skew::Gates {gates} {
+    variable groups
+    set found {}
+    foreach {group phase} $groups {
+        if {![dict exists $gates $group]} {
+            return -code error "no gates of group $group"
+        }
+        set index 0
+        foreach gate [dict get $gates $group] {
+            lappend found $group $index $gate
+            incr index
+        }
+    }
+    return $found
+}
+
 # Deck of the extracted channel, written as FOLDER/CELL_CORNER_STYLE.sp.
 # Style meas measures the 50 % crossing at every gate, style wave writes
-# sel and the first gate of each group.
+# sel and every gate.
 proc ::ossamux::skew::channel_deck {corner netlist cell gates folder {style meas}} {
     variable edges
     variable groups
@@ -596,22 +666,19 @@ proc ::ossamux::skew::channel_deck {corner netlist cell gates folder {style meas
     set name ${cell}_${corner}_$style
     set bench [Opening "channel gate skew, $cell" [list "xchannel $channel_ports $cell"]]
     set middle [Level 0.5]
+    set lines {}
     if {$style eq "wave"} {
         set vectors [list v(sel)]
-        foreach {group phase} $groups {
-            lappend vectors v(xchannel.[lindex [dict get $gates $group] 0])
+        foreach {group index gate} [Gates $gates] {
+            lappend vectors v(xchannel.$gate)
         }
         set lines [Wave $name $vectors]
     } else {
-        set lines {}
         foreach {edge sel} $edges {
             lappend lines "meas tran sel_$edge when v(sel)=$middle $sel=1"
-            foreach {group phase} $groups {
-                set index 0
-                foreach gate [dict get $gates $group] {
-                    lappend lines "meas tran [Measure $group $index $edge] when v(xchannel.$gate)=$middle [Sense $phase $sel]=1"
-                    incr index
-                }
+            foreach {group index gate} [Gates $gates] {
+                set sense [Sense [dict get $groups $group] $sel]
+                lappend lines "meas tran [Measure $group $index $edge] when v(xchannel.$gate)=$middle $sense=1"
             }
         }
     }
@@ -620,51 +687,64 @@ proc ::ossamux::skew::channel_deck {corner netlist cell gates folder {style meas
 
 proc ::ossamux::skew::channel_names {gates} {
     variable edges
-    variable groups
     set names {}
     foreach {edge sel} $edges {
         lappend names sel_$edge
-        foreach {group phase} $groups {
-            for {set index 0} {$index < [llength [dict get $gates $group]]} {incr index} {
-                lappend names [Measure $group $index $edge]
-            }
+        foreach {group index gate} [Gates $gates] {
+            lappend names [Measure $group $index $edge]
         }
     }
     return $names
 }
 
-# For each edge: each group's least, greatest and mean delay in ps, and the
+# For each edge: each group's least, greatest and mean delay in ps, the
 # skews of main nfet against main pfet and of each main device against its
-# dummy, from the group means. Positive means the first named comes later.
+# dummy from the group means, and each body trail from the latest gate of
+# its main group to the earliest gate of its body group. Positive means the
+# first named comes later.
 proc ::ossamux::skew::channel_figures {values gates} {
     variable edges
     variable groups
+    variable gate_trails
     set result [dict create]
     foreach {edge sel} $edges {
         set start [Value $values sel_$edge]
+        set delays [dict create]
         foreach {group phase} $groups {
-            set delays {}
-            for {set index 0} {$index < [llength [dict get $gates $group]]} {incr index} {
-                lappend delays [expr {([Value $values [Measure $group $index $edge]] - $start) * 1e12}]
-            }
-            dict set result $edge $group [spread $delays]
+            dict set delays $group {}
+        }
+        foreach {group index gate} [Gates $gates] {
+            dict lappend delays $group \
+                [expr {([Value $values [Measure $group $index $edge]] - $start) * 1e12}]
         }
         set mean [dict create]
         foreach {group phase} $groups {
+            dict set result $edge $group [spread [dict get $delays $group]]
             dict set mean $group [lindex [dict get $result $edge $group] 2]
         }
         dict set result $edge nfet_pfet_ps [expr {[dict get $mean main_n] - [dict get $mean main_p]}]
         dict set result $edge nfet_dummy_ps [expr {[dict get $mean main_n] - [dict get $mean dummy_n]}]
         dict set result $edge pfet_dummy_ps [expr {[dict get $mean main_p] - [dict get $mean dummy_p]}]
+        foreach {body group main} $gate_trails {
+            set earliest [lindex [dict get $result $edge $group] 0]
+            set latest [lindex [dict get $result $edge $main] 1]
+            dict set result $edge ${body}_trail_ps [expr {$earliest - $latest}]
+        }
     }
     return $result
 }
 
-# Delay of the first gate of each group, from a channel waveform
+# The figures of channel_figures with every gate's crossing found in a
+# channel waveform after the sel crossing of its edge
 proc ::ossamux::skew::channel_from_waveform {path gates} {
     variable edges
     variable groups
-    set columns [waveform $path]
+
+    # ngspice writes the vector names in lower case
+    set columns [dict create]
+    dict for {name values} [waveform $path] {
+        dict set columns [string tolower $name] $values
+    }
     foreach name {time v(sel)} {
         if {![dict exists $columns $name]} {
             return -code error "waveform $path has no column $name"
@@ -672,19 +752,20 @@ proc ::ossamux::skew::channel_from_waveform {path gates} {
     }
     set times [dict get $columns time]
     set middle [Level 0.5]
-    set result [dict create]
+    set values [dict create]
     foreach {edge sel} $edges {
         set start [crossing $times [dict get $columns v(sel)] $middle $sel]
-        foreach {group phase} $groups {
-            set column v(xchannel.[lindex [dict get $gates $group] 0])
+        dict set values sel_$edge $start
+        foreach {group index gate} [Gates $gates] {
+            set column [string tolower v(xchannel.$gate)]
             if {![dict exists $columns $column]} {
                 return -code error "waveform $path has no column $column"
             }
-            set found [crossing $times [dict get $columns $column] $middle [Sense $phase $sel] $start]
-            dict set result $edge $group [expr {($found - $start) * 1e12}]
+            dict set values [Measure $group $index $edge] [crossing $times \
+                [dict get $columns $column] $middle [Sense [dict get $groups $group] $sel] $start]
         }
     }
-    return $result
+    return [channel_figures $values $gates]
 }
 
 package provide ossamux::skew 0.1

@@ -24,7 +24,7 @@ Further commands are given in the following table.
 | `make check-loader`                          | runs the loader check: 40 tt_mm samples of two identical nfet_01v8 and two identical pfet_01v8 against the Pelgrom estimate of the kit's coefficients, one seed run again, two seeds compared and a missing section asked for; the last line is `check-loader: pass` or names each broken rule |
 | `tclsh bin/ossamux mc BENCH -figures NAMES`  | runs BENCH over fixed seeds on every core (`-samples`, `-first`, `-corner`, `-variation mismatch` or `global`, `-netlist`, `-workers`, `-out`) and prints each figure's count, mean, sigma, least and greatest; the samples go to `build/mc/BENCH/samples.csv`, which a run removes first and writes only when every sample is read |
 | `make mc-speed`                              | the Monte Carlo benchmark against the forum thread's single-process reset loop; writes `doc/reports/mc_speed.rst`, which gives the core count and the worker count apart |
-| `make skew`                                  | the phase-skew characterisation and body trails of the schematic gate_driver, and the phase skew of the extracted plain driver and channel |
+| `make skew`                                  | the phase skew and body trails of the gate_driver schematic and of the extracted gate_driver, each loaded by the tg_switch schematic, and at the switch gates of the extracted mux_channel, at tt, ss_hot, ss_cold and ff_hot; writes `build/skew/phase_skew.txt` |
 | `tclsh bin/ossamux bench BENCH -netlist PATH -figures NAMES` | runs a sign-off bench through the tool's loader (`-corner tt,ss_hot`, `-workers`, `-out`) and prints each figure, which the bench must print exactly once a corner |
 | `make check-bodies`                          | holds the current into the selected pin of the bulk-switched mux8, with out at the pin level, under 10 nA at tt, ss_hot and ff_hot |
 | `make overlap`                               | the overlap bench at ff_hot and ss_cold, with its hand check on a copy whose new select rises 1 ns early |
