@@ -34,7 +34,7 @@ set fail [run fail "SIGNOFF FAIL"]
 test runner-open-count {SIGNOFF OPEN passes but is not counted as a passed step} -body {
     lassign $open status lines
     list $status [lindex $lines end]
-} -result {0 {17 passed, 0 failed}}
+} -result {0 {18 passed, 0 failed}}
 
 test runner-open-verdict {the verdict stands on its own line beside the count, with the pending rows} -body {
     lindex [lindex $open 1] end-1
@@ -43,18 +43,18 @@ test runner-open-verdict {the verdict stands on its own line beside the count, w
 test runner-pass-count {SIGNOFF PASS is counted as a passed step} -body {
     lassign $pass status lines
     list $status [lindex $lines end-1] [lindex $lines end]
-} -result {0 {signoff verdict: SIGNOFF PASS, 2 pending rows} {18 passed, 0 failed}}
+} -result {0 {signoff verdict: SIGNOFF PASS, 2 pending rows} {19 passed, 0 failed}}
 
 test runner-fail-count {SIGNOFF FAIL fails the run} -body {
     lassign $fail status lines
     list $status [lindex $lines end]
-} -result {1 {17 passed, 1 failed}}
+} -result {1 {18 passed, 1 failed}}
 
 test runner-step-lines {each step prints a line with its name as it starts} -body {
     set lines [lindex $open 1]
     set starts [lsearch -all -inline -glob $lines "== *"]
     list [llength $starts] [lindex $starts 0] [lindex $starts end-1] [lindex $starts end]
-} -result {13 {== unit tests (tests/all.tcl)} {== signoff (signoff run signoff/ossamux.toml)} {== check-mismatch (make check-mismatch)}}
+} -result {14 {== unit tests (tests/all.tcl)} {== signoff (signoff run signoff/ossamux.toml)} {== check-mismatch (make check-mismatch)}}
 
 test runner-step-before-output {the signoff line comes before signoff's own output} -body {
     set lines [lindex $open 1]

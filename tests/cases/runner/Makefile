@@ -2,7 +2,7 @@
 # Makefile    Stand-in targets for the tests of tests/run
 # ----------------------------------------------------------------------------
 
-STEPS := check-loader check-equations rebuilt-sizing skew check-bodies overlap \
+STEPS := check-difftap check-loader check-equations rebuilt-sizing skew check-bodies overlap \
          sampled energy crosscheck check-mismatch
 
 .PHONY: $(STEPS) crosscheck-tests
