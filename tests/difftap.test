@@ -291,4 +291,24 @@ test difftap-drawn-gap {iso_nfet with its substrate ring 0.12 um from the n-well
     list $status [regexp {^check-difftap: FAIL: iso_nfet: \d+ markers?, first at} $last]
 } -result {1 1}
 
+# A p-tap strip 4 um long beside an n-well with its own tap, which breaks
+# no n-well rule when it comes too near
+proc strip {name gap} {
+    global root scratch
+    set folder [file join $scratch $name]
+    file mkdir $folder
+    exec klayout -zz -r [file join $root tests cases difftap_long_strip.py] \
+        -rd cellname=$name -rd gap=$gap -rd out=[file join $folder $name.gds] 2>@1
+    return $folder
+}
+
+test difftap-strip-near {a long p-tap strip 0.12 um from an n-well fails} -body {
+    lassign [check [strip strip_near 0.12]] status last
+    list $status [regexp {^check-difftap: FAIL: strip_near: 1 marker, first at} $last]
+} -result {1 1}
+
+test difftap-strip-rule {a long p-tap strip 0.13 um from an n-well passes} -body {
+    lrange [check [strip strip_rule 0.13]] 0 1
+} -result {0 {check-difftap: pass}}
+
 cleanupTests
