@@ -24,8 +24,8 @@ The findings of the first review are listed in the following table, most serious
    * - 1
      - A channel ring around the nfet and pfet rings still closed around the devices when one inner ring had a gap, so the ring check passed a planted gap.
      - high
-     - Rings are never nested. The nfet sits in its own substrate-tap ring and the pfet well in its own n-tap ring (``layout/mux_channel.tcl``), and the ring check judges each ring alone.
-     - drc, lvs and pex of mux_channel (existing). The ring check and the ring-gap fault (to come).
+     - The ring check judges each ring alone. The bulk-switched channel nests the nfet's rings (finding B4), so tg_switch draws each of its six rings as a cell of its own (``ring_nbody``, ``ring_deep``, ``ring_substrate``, ``ring_pbody``, ``ring_ndummy``, ``ring_pdummy``), by which the check can name it.
+     - drc, lvs and pex of tg_switch and mux_channel (existing). The ring check and the ring-gap fault (to come, with mux8).
    * - 2
      - The kit has no section for ss or ff transistors with high or low passives, so one ``.lib`` line per corner cannot build ss_hot, ss_cold or ff_hot. The tool's own ss sweep saw res_high_po 12 % and the MIM 10 % low.
      - high
@@ -45,7 +45,7 @@ The findings of the first review are listed in the following table, most serious
      - A driver of two inverters in series put one gate delay between the phases. The dummy on the early phase turned on while the main nfet was still closed, leaving about 22 fC (5.9 mV) on out.
      - high
      - gate_driver makes en through a pass gate and two inverters and en_b through three inverters, so both phases leave through the same two output stages.
-     - phase-skew run on the extracted plain_driver and plain_channel at tt and ss_cold, worst 38 ps against 150 ps with the switch of the sizing sweep, and on the schematic gate_driver with its body phases at tt, ss_hot and ss_cold, worst 25 ps (existing, Gate Driver Phase Skew). Pedestal row at tt on the schematic (existing).
+     - phase-skew run on the gate_driver schematic, the extracted gate_driver and the switch gates of the extracted mux_channel at tt, ss_hot, ss_cold and ff_hot, worst 39.7 ps against 150 ps (existing, Gate Driver Phase Skew). Pedestal row at tt on the schematic (existing).
    * - 6
      - With a slow and cold pfet of about 250 um and half-size dummies, each off channel loads out with 0.45 to 0.7 pF, so the series resistor and Ron may total only 245 to 320 Ohm.
      - medium
@@ -185,7 +185,7 @@ Cases 9 and 11 were answered by a change of topology, the bulk-switched channel 
      - The nfet now sits inside its body ring, the deep n-well ring and the substrate ring, so a ring check that asks only for some closed ring around each device passes a gap in the body ring.
      - medium
      - The ring check names each ring by the cell that draws it, judges it alone on its expected net, and pairs each device with the innermost ring of its tap type.
-     - The ring check with a gap planted in turn in each of the four rings, and the ring-gap fault (to come, plan:check:rings and plan:fault:ring_gap, with the layout of the bulk-switched channel).
+     - Each ring of the drawn tg_switch is a cell of its own (existing). The ring check with a gap planted in turn in each ring, and the ring-gap fault (to come, plan:check:rings and plan:fault:ring_gap, with mux8).
 
 6 Review of the bulk-switched schematic
 =======================================
@@ -220,7 +220,7 @@ The bulk-switched schematic as first written (cells, sizes, benches and the faul
      - An ESD event into an unpowered block finds the switched wells floating behind body switches that are off, and the input-side junctions of the main devices open into those wells rather than into rail wells. No port names the deep n-well tie, and no rail clamp is named (hand estimate, not run).
      - medium
      - The pad cell report describes the path through the switched wells and the parasitic bipolar devices, and the rail clamp stays an open case. The deep n-well tie is on vdd in the layout of the bulk-switched channel.
-     - Pad Cell report (existing, by reading only). plan:case:esd_rail_clamp and plan:case:esd_switched_wells (to come).
+     - Pad Cell report (existing, by reading only). The deep n-well ring of the drawn tg_switch is on vdd (existing, Channel Layout). plan:case:esd_rail_clamp and plan:case:esd_switched_wells (to come).
    * - B9
      - The words "gates close, then bodies tie" in the description of the change can be read as the gates turning off. A swap of ben and ben_b would tie a deselected channel's wells to its pin, and no fault planted it.
      - low

@@ -4,7 +4,7 @@ Ossamux is the analog input path of the SKY130 sensor chips and the Tcl tool tha
 
 ## 1 Status
 
-The bulk-switched channel (tg_switch with its body switches, and gate_driver with its trailing body phases), the pad cell, the eight-channel mux and the top cell exist as schematics, and sign-off holds them to the Ron, mismatch, bandwidth, pedestal and leakage rows and the energy stretch row through the benches in `benches/`. A numpy cross-check recomputes every bench's figures at tt from the waveforms of the same run. The release offset of the body phases, the pfet's side ratio and the dummy share were set by the release-offset study (Bulk Switching, section 4). The layouts still draw the plain transmission gate as plain_switch, plain_driver and the guard ring segments, tiled into plain_channel. The tool's model loader, deck writer, ngspice runner and fixed-seed Monte Carlo are built, with the loader check, and so are the hand equations, their fitted parameters and the sizing sweep that sets the plain gate's switch rows of `cells/sizes.txt`. Every open item stands in `signoff/pending`, which `make test` prints.
+The bulk-switched channel (tg_switch with its body switches, and gate_driver with its trailing body phases), the pad cell, the eight-channel mux and the top cell exist as schematics, and sign-off holds them to the Ron, mismatch, bandwidth, pedestal and leakage rows and the energy stretch row through the benches in `benches/`. A numpy cross-check recomputes every bench's figures at tt from the waveforms of the same run. The release offset of the body phases, the pfet's side ratio and the dummy share were set by the release-offset study (Bulk Switching, section 4). The bulk-switched channel is drawn: tg_switch with its six rings, each a cell of its own, gate_driver, mux_channel and iso_nfet, one switch nfet finger in its isolated p-well, pass sign-off's drc, lvs and pex, and their extracted figures are given in the Channel Layout report. mux8, the pad cell and the top cell are not drawn yet. The plain gate stays as schematics for comparison runs. The tool's model loader, deck writer, ngspice runner and fixed-seed Monte Carlo are built, with the loader check, and so are the hand equations, their fitted parameters and the sizing sweep that sets the plain gate's switch rows of `cells/sizes.txt`. Every open item stands in `signoff/pending`, which `make test` prints.
 
 ## 2 Commands
 
