@@ -29,7 +29,7 @@ GDS      := build/gds/plain_driver.gds build/gds/plain_channel.gds
 
 .PHONY: all netlists gds extract skew check-loader mc-speed fit size check-equations \
 	rebuilt-sizing check-mult check-bodies overlap sampled check-mismatch \
-	charge release-study size-bulk bulk-runs energy crosscheck crosscheck-runs \
+	charge release-study size-bulk bulk-runs energy channel crosscheck crosscheck-runs \
 	crosscheck-tests test unit signoff clean
 
 all: netlists gds skew
@@ -147,6 +147,12 @@ bulk-runs: netlists
 # switched wells draw from the pins, at tt into build/energy
 energy: netlists
 	tclsh bin/ossamux energy
+
+# capacitance, Ron and bandwidth projection of one channel, the extracted
+# mux_channel beside its schematic, into build/channel/figures.txt; another
+# netlist is given as CHANNEL_OPTIONS="-netlist PATH -cell NAME"
+channel: netlists
+	tclsh bin/ossamux channel $(CHANNEL_OPTIONS)
 
 # ----------------------------------------------------------------------------
 # Cross-check

@@ -24,3 +24,4 @@ package ifneeded ossamux::charge       0.1 [list source [file join $dir charge.t
 package ifneeded ossamux::mismatch     0.1 [list source [file join $dir mismatch.tcl]]
 package ifneeded ossamux::release      0.1 [list source [file join $dir release.tcl]]
 package ifneeded ossamux::energy       0.1 [list source [file join $dir energy.tcl]]
+package ifneeded ossamux::channel      0.1 [list source [file join $dir channel.tcl]]
