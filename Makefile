@@ -164,7 +164,7 @@ energy: netlists
 # capacitance, Ron and bandwidth projection of one channel, the extracted
 # mux_channel beside its schematic, into build/channel/figures.txt; another
 # netlist is given as CHANNEL_OPTIONS="-netlist PATH -cell NAME"
-channel: netlists
+channel: extract
 	tclsh bin/ossamux channel $(CHANNEL_OPTIONS)
 
 # ----------------------------------------------------------------------------

@@ -92,9 +92,10 @@ while millivolts <= 1600
   destroy all
 
   * Selected channel, out held 1 mV below in and then 1 mV above it. With
-  * no drop at all each main device takes the drain on one side or the
-  * other by the sign of rounding noise, and its small-signal capacitances
-  * differ by about 10 % between the two.
+  * no drop at all each main device takes its drain on one side or the
+  * other by the sign of rounding noise, and the model splits the channel
+  * charge unevenly between the two sides, so the read jumps by up to a
+  * quarter from one level to the next.
   alter esel gain = 1
   alter vin dc = $&volts
   foreach sign -1 1

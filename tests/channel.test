@@ -189,6 +189,7 @@ test channel-hand-wells-needed {capacitance on a switched well needs the drawn w
     puts $handle "xn in vss out nb sky130_fd_pr__nfet_01v8 w=1 l=0.25"
     puts $handle "xtie nb vdd in nb sky130_fd_pr__nfet_01v8 w=1 l=0.25"
     puts $handle "cwell nb__piece vdd 10f"
+    puts $handle "ccouple out nb__piece 5f"
     puts $handle ".ends"
     close $handle
 } -body {
@@ -204,6 +205,16 @@ test channel-hand-drawn-wells {drawn wells add Magic's 0.12 fF/um2 while the cha
     list [near 18e-15 [dict get $terms wells]] [near 10e-15 [dict get $terms netlist_wells]] \
         [expr {[dict get $terms kit_wells] > [dict get $terms wells]}]
 } -result {1 1 1}
+
+test channel-hand-well-coupling {a capacitor from out to a well is wiring in either state} -setup {
+    set path [file join $scratch well_cap.spice]
+} -body {
+    set parts [ossamux::channel::netlist $path well_cap]
+    set drawn [dict create pwell {area 100.0 perimeter 40.0} pbody {area 50.0 perimeter 30.0}]
+    set off [ossamux::channel::hand $parts $kit $table ss_cold off out 0.9]
+    set in [ossamux::channel::hand $parts $kit $table ss_cold selected in 0.9 -wells $drawn]
+    list [near 5e-15 [dict get $off wiring]] [dict get $off netlist_wells] [near 5e-15 [dict get $in wiring]]
+} -result {1 0.0 1}
 
 # ----------------------------------------------------------------------------
 # Bench figures

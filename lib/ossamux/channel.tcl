@@ -47,21 +47,21 @@ namespace eval ::ossamux::channel {
     # Ron sweep of the bench: 0 to 1.8 V in 10 mV steps
     variable sweep_points 181
 
-    # frequencies of each capacitance read, and the one the figures use
-    variable frequencies {1m 10m 100m}
-    variable frequency   10m
+    # frequency of the capacitances that the figures use
+    variable frequency 10m
 
-    # The off channel reads within 0.03 % from 1 to 10 MHz on the schematic
-    # and the plain extracted channel.
+    # The off channel reads within 0.002 % from 1 to 10 MHz on the schematic
+    # and on both extracted channels.
     variable flatness 0.01
 
-    # The hand estimate at 0.9 V leaves out the gate-to-body charge and the
-    # bias of the channel charge; a factor of 2 lies far outside.
+    # The hand estimate of the off channel leaves out the gate-to-body
+    # capacitance of the dummies and reads 15 to 19 % under the simulation;
+    # a factor of 2 lies far outside.
     variable hand_level     0.9
     variable hand_tolerance 0.3
 
-    # Magic's well capacitance (sky130A.tech, ngspice extract style), in
-    # fF/um^2 and the same for every well
+    # well capacitance of the kit's Magic extraction rules, in fF/um^2 and
+    # the same for every well
     variable magic_well_ff_um2 0.12
 
     # rails and the logic level of each gate net with the channel selected
@@ -626,6 +626,18 @@ proc ::ossamux::channel::Wells {devices} {
     return $wells
 }
 
+# Whether a capacitor joins a switched well to a rail, as the extraction
+# writes the well junctions
+proc ::ossamux::channel::WellToRail {wells first second} {
+    variable rails
+    foreach {well other} [list $first $second $second $first] {
+        if {[dict exists $wells $well] && ([dict exists $rails $other] || $other eq "0")} {
+            return 1
+        }
+    }
+    return 0
+}
+
 # Hand capacitance of the driven node of one state, in F by term, at input
 # and out level. state is off (sel low, in at 0.9 V, drive on out) or
 # selected (in and out at the level, drive on in or out). The wells of a
@@ -678,6 +690,7 @@ proc ::ossamux::channel::hand {parts kit table corner state drive level args} {
         set name [dict get $device name]
         set type [dict get $device type]
         set net [dict create]
+        set moves [dict create]
         foreach key {d g s b} {
             dict set net $key [Net [dict get $device $key]]
             dict set moves $key [expr {[dict get $net $key] in $moving}]
@@ -743,7 +756,8 @@ proc ::ossamux::channel::hand {parts kit table corner state drive level args} {
         }
     }
 
-    # capacitors of the netlist; those on a well give way to the drawn wells
+    # capacitors of the netlist; those from a well to a rail give way to the
+    # drawn wells
     foreach capacitor [dict get $parts capacitors] {
         lassign $capacitor first second value
         set first [Net $first]
@@ -751,7 +765,7 @@ proc ::ossamux::channel::hand {parts kit table corner state drive level args} {
         if {($first in $moving) == ($second in $moving)} {
             continue
         }
-        if {[dict exists $wells $first] || [dict exists $wells $second]} {
+        if {[WellToRail $wells $first $second]} {
             dict set terms netlist_wells [expr {[dict get $terms netlist_wells] + $value}]
         } else {
             dict set terms wiring [expr {[dict get $terms wiring] + $value}]
@@ -1227,15 +1241,21 @@ proc ::ossamux::channel::run {folder args} {
         dict set kits $corner [kit $corner]
     }
 
-    # drawn wells, where the netlist carries capacitance on switched wells
+    # drawn wells, for each netlist that carries the well junctions
     set drawn [dict create]
-    set extracted [dict get $parts extracted]
-    set switched [Wells [dict get $extracted devices]]
-    foreach capacitor [dict get $extracted capacitors] {
-        lassign $capacitor first second
-        if {[dict exists $switched [Net $first]] || [dict exists $switched [Net $second]]} {
-            set drawn [wells [dict get $options -gds] [dict get $options -gds_cell] $folder]
-            break
+    set measured [dict create]
+    foreach {label path cell} $netlists {
+        dict set drawn $label {}
+        set switched [Wells [dict get $parts $label devices]]
+        foreach capacitor [dict get $parts $label capacitors] {
+            lassign $capacitor first second
+            if {[WellToRail $switched [Net $first] [Net $second]]} {
+                if {[dict size $measured] == 0} {
+                    set measured [wells [dict get $options -gds] [dict get $options -gds_cell] $folder]
+                }
+                dict set drawn $label $measured
+                break
+            }
         }
     }
 
@@ -1409,7 +1429,7 @@ proc ::ossamux::channel::run {folder args} {
                     in selected in [dict get $c in] [dict get $c in_spread] \
                     out selected out [dict get $c out] [dict get $c out_spread]] {
                 set terms [hand [dict get $parts $label] [dict get $kits $corner] $table $corner \
-                    $state $drive $hand_level -wells $drawn]
+                    $state $drive $hand_level -wells [dict get $drawn $label]]
                 set total [dict get $terms total]
                 set verdict [ossamux::bench::compare $simulated $total $hand_tolerance]
                 set mark [dict get $verdict verdict]
@@ -1429,8 +1449,8 @@ proc ::ossamux::channel::run {folder args} {
                     dict set sums sim [expr {[dict get $sums sim] + $simulated}]
                 }
                 if {[dict get $terms netlist_wells] > 0} {
-                    lappend notes [format "%s %s %s: the netlist's capacitors on the switched wells give %.2f fF,\
-                        the kit's well diodes %.2f fF" $label $corner $node \
+                    lappend notes [format "%-10s %-8s drawn at Magic's value %6.2f fF, the netlist's capacitors %6.2f fF,\
+                        the kit's well diodes %6.2f fF" $label $corner [expr {1e15 * [dict get $terms wells]}] \
                         [expr {1e15 * [dict get $terms netlist_wells]}] [expr {1e15 * [dict get $terms kit_wells]}]]
                 }
             }
@@ -1445,14 +1465,17 @@ proc ::ossamux::channel::run {folder args} {
     }
 
     # drawn wells
-    if {[dict size $drawn] > 0} {
+    if {[dict size $measured] > 0} {
         lappend lines "" "6 Drawn wells of [Shown [dict get $options -gds]] ([dict get $options -gds_cell])" "" \
-            [format "%-8s %12s %14s" well area_um2 perimeter_um]
+            "The isolated p-well is the deep n-well clear of n-well, and pbody the n-well of greatest p+" \
+            "diffusion of the [dict get $measured nwells] clear of deep n-well." "" \
+            [format "%-8s %12s %14s %14s" well area_um2 perimeter_um magic_ff]
         foreach kind {dnwell pwell pbody} {
-            lappend lines [format "%-8s %12.3f %14.3f" $kind [dict get $drawn $kind area] \
-                [dict get $drawn $kind perimeter]]
+            lappend lines [format "%-8s %12.3f %14.3f %14.2f" $kind [dict get $measured $kind area] \
+                [dict get $measured $kind perimeter] \
+                [expr {$magic_well_ff_um2 * [dict get $measured $kind area]}]]
         }
-        lappend lines "" "pbody is the n-well of greatest p+ diffusion of the [dict get $drawn nwells] clear of deep n-well."
+        lappend lines "" "With the channel selected and in driven, the wells at the level against their rails:" ""
         lappend lines {*}$notes
     } else {
         lappend lines "" "6 Drawn wells" "" "The netlist carries no capacitance on a switched well, so no layout was measured."
