@@ -31,7 +31,7 @@ SWITCH   := layout/tg_switch.tcl layout/rings.tcl layout/common.tcl
 
 .PHONY: all netlists gds check-difftap extract skew check-loader mc-speed fit size check-equations \
 	rebuilt-sizing check-mult check-bodies overlap sampled check-mismatch \
-	charge release-study size-bulk bulk-runs energy crosscheck crosscheck-runs \
+	charge release-study size-bulk bulk-runs energy channel crosscheck crosscheck-runs \
 	crosscheck-tests test unit signoff clean
 
 all: netlists gds skew
@@ -160,6 +160,12 @@ bulk-runs: netlists
 # switched wells draw from the pins, at tt into build/energy
 energy: netlists
 	tclsh bin/ossamux energy
+
+# capacitance, Ron and bandwidth projection of one channel, the extracted
+# mux_channel beside its schematic, into build/channel/figures.txt; another
+# netlist is given as CHANNEL_OPTIONS="-netlist PATH -cell NAME"
+channel: extract
+	tclsh bin/ossamux channel $(CHANNEL_OPTIONS)
 
 # ----------------------------------------------------------------------------
 # Cross-check

@@ -25,3 +25,4 @@ package ifneeded ossamux::mismatch     0.1 [list source [file join $dir mismatch
 package ifneeded ossamux::release      0.1 [list source [file join $dir release.tcl]]
 package ifneeded ossamux::energy       0.1 [list source [file join $dir energy.tcl]]
 package ifneeded ossamux::difftap      0.1 [list source [file join $dir difftap.tcl]]
+package ifneeded ossamux::channel      0.1 [list source [file join $dir channel.tcl]]
