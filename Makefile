@@ -31,7 +31,7 @@ SWITCH   := layout/tg_switch.tcl layout/rings.tcl layout/common.tcl
 
 .PHONY: all netlists gds check-difftap extract skew check-loader mc-speed fit size check-equations \
 	rebuilt-sizing check-mult check-bodies overlap sampled check-mismatch \
-	charge release-study size-bulk bulk-runs energy channel crosscheck crosscheck-runs \
+	charge release-study size-bulk bulk-runs energy channel channel-restored crosscheck crosscheck-runs \
 	crosscheck-tests test unit signoff clean
 
 all: netlists gds skew
@@ -166,6 +166,12 @@ energy: netlists
 # netlist is given as CHANNEL_OPTIONS="-netlist PATH -cell NAME"
 channel: extract
 	tclsh bin/ossamux channel $(CHANNEL_OPTIONS)
+
+# the same runs on a copy of the extracted channel whose dummies and edge
+# fingers carry both shares of their diffusion, into build/channel_restored
+channel-restored: extract
+	tclsh bin/ossamux restore-junctions build/extracted/mux_channel.spice build/extracted/mux_channel_restored.spice
+	tclsh bin/ossamux channel -netlist build/extracted/mux_channel_restored.spice -out build/channel_restored
 
 # ----------------------------------------------------------------------------
 # Cross-check

@@ -160,7 +160,7 @@ p-well      107.570    42.920         12.91
 pbody       135.782    50.720         16.29
 =========== ========== ============== ===================
 
-The extracted netlist carries 38.80 fF from the switched wells to the rails, against 29.20 fF from the drawn areas at Magic's value. The kit's well diodes give 86.84 fF at ss_cold and 88.66 fF at ss_hot at the bias of 0.9 V: the p-well to deep n-well diode (sky130_fd_pr__model__parasitic__diode_pw2dn) has 0.46 fF/um2 at 0 V at ss, almost four times Magic's 0.12 fF/um2. With the kit's diodes the selected in side would carry about 50 fF more, which lowers the projection at ss_cold by about 0.5 %.
+The extracted netlist carries 38.80 fF from the switched wells to the rails, against 29.20 fF from the drawn areas at Magic's value. The kit's well diodes give 86.84 fF at ss_cold and 88.66 fF at ss_hot at the bias of 0.9 V, because the p-well to deep n-well diode (sky130_fd_pr__model__parasitic__diode_pw2dn) has 0.46 fF/um2 at 0 V at ss, almost four times Magic's 0.12 fF/um2. With the kit's diodes the selected in side would carry about 50 fF more, which lowers the projection at ss_cold by about 0.5 %.
 
 7 Open items
 ============

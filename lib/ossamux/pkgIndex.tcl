@@ -26,3 +26,4 @@ package ifneeded ossamux::release      0.1 [list source [file join $dir release.
 package ifneeded ossamux::energy       0.1 [list source [file join $dir energy.tcl]]
 package ifneeded ossamux::difftap      0.1 [list source [file join $dir difftap.tcl]]
 package ifneeded ossamux::channel      0.1 [list source [file join $dir channel.tcl]]
+package ifneeded ossamux::junctions    0.1 [list source [file join $dir junctions.tcl]]

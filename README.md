@@ -41,6 +41,7 @@ Further commands are given in the following table.
 | `make check-equations`                       | compares each hand equation with a single-device ngspice run at one point; the last line is `check-equations: pass` or names each point out of its tolerance |
 | `make energy`                                | splits the energy of the select change from channel 0 to 1 at tt into its supply branches on a metered copy of the netlist, with the charge that each body switch passes into its well, and holds the branch sum to the supply and to the energy bench; writes `build/energy/energy.txt` |
 | `make channel`                               | runs one channel, the extracted mux_channel (`build/extracted/mux_channel.spice`) beside its schematic, at ss_hot and ss_cold: the capacitance of an off channel on out, of each side of the selected channel and its Ron over the input, a hand estimate of each capacitance from the drawn junctions and wells, and the Elmore projection of the least bandwidth of mux8 on ossamux calibrated on the schematic's bandwidth bench; writes `build/channel/figures.txt`, takes about 2 minutes on two workers and ends on `channel: pass` or names each failure. `CHANNEL_OPTIONS="-netlist PATH -cell NAME"` runs another channel netlist |
+| `make channel-restored`                      | `make channel` on a copy of the extracted mux_channel, written by `tclsh bin/ossamux restore-junctions NETLIST OUTPUT`, in which every dummy and edge finger, whose drain and source are one net, carries the second share of its diffusion that the extraction leaves out; writes `build/channel_restored/figures.txt` |
 | `make crosscheck`                            | runs every bench at tt through the tool (mismatch over seeds 1 to 40) into `build/crosscheck` and recomputes each figure with numpy from the log and the wrdata file of the same run; prints each figure's difference and fails outside its tolerance, which `crosscheck/tolerances.py` lists with its reason |
 | `make crosscheck-tests`                      | the cross-check's pytest suite on waveforms that its tests write |
 
