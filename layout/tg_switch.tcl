@@ -248,7 +248,7 @@ proc ::tg::ToRing {cx strip_y1 strip_y2 ring_x1 ring_x2} {
 # ----------------------------------------------------------------------------
 
 # A main row with its body tie on the left, from the row's diffusion at
-# (x0, 0). Returns the row, the tie and the box that the ring must clear.
+# (x0, y0). Returns the row and the tie.
 proc ::tg::main_block {sizes type x0 y0} {
     set l [dict get $sizes switch_l]
     set w [ossamux::sizes::finger $sizes bulk_${type}fet_w bulk_${type}fet_fingers]
@@ -364,8 +364,7 @@ proc ::tg::draw {sizes} {
     # rings of the nfet: body, deep n-well, substrate
     set nbody_inner [::rings::fit {*}[Clear $nbox]]
     set nbody_outer [Grow $nbody_inner 0.41]
-    set deep_inner  [Grow $nbody_outer [expr {$tap_to_well + 0.51}]]
-    set deep_inner  [::rings::fit {*}$deep_inner]
+    set deep_inner  [::rings::fit {*}[Grow $nbody_outer [expr {$tap_to_well + 0.51}]]]
     set deep_outer  [Grow $deep_inner 0.41]
     set deep_edge   [Grow $deep_outer 0.11]
     set sub_inner   [::rings::fit {*}[Grow $deep_outer [expr {0.51 + $tap_to_well}]]]
@@ -375,14 +374,13 @@ proc ::tg::draw {sizes} {
     set pbox0 [::layout::measure {main_block $sizes p $px0 0}]
     set py0 [Snap [expr {[lindex $deep_edge 3] + $deep_space - [WellBottom $pbox0 0.18] + 0.005}]]
     set pbox [::layout::measure {main_block $sizes p $px0 $py0}]
-    set pbody_inner [::rings::fit {*}[Clear $pbox]]
-    set pwell [Grow $pbody_inner [expr {0.41 + 0.18}]]
+    set pwell [Grow [::rings::fit {*}[Clear $pbox]] [expr {0.41 + 0.18}]]
 
     # dummy blocks on the right, the nfet dummies beside the substrate ring
     set dn0 [::layout::measure {dummy_block $sizes n 0 0}]
     set dnx [Snap [expr {[lindex $sub_outer 2] + 0.3 - ([lindex [::rings::fit {*}[Clear $dn0]] 0] - 0.41)}]]
     set dp0 [::layout::measure {dummy_block $sizes p 0 $py0}]
-    set dpx [Snap [expr {[lindex $pwell 2] + $well_space - ([lindex [::rings::fit {*}[Clear $dp0]] 0] - 0.59)}]]
+    set dpx [Snap [expr {[lindex $pwell 2] + $well_space - ([lindex [::rings::fit {*}[Clear $dp0]] 0] - 0.41 - 0.18)}]]
 
     # The rail ties' drops pass each other, so the pfet's lies one pitch
     # right of the nfet's at least.
@@ -404,8 +402,7 @@ proc ::tg::draw {sizes} {
     lassign [::rings::cell ring_nbody p $nbody_inner] nbody_inner nbody_outer
     lassign [::rings::cell ring_deep n $deep_inner deep] deep_inner deep_outer deep_band
     lassign [::rings::cell ring_substrate p $sub_inner] sub_inner sub_outer
-    lassign [::rings::cell ring_pbody n [Clear [::layout::measure {main_block $sizes p $px0 $py0}]] cover] \
-        pbody_inner pbody_outer pwell
+    lassign [::rings::cell ring_pbody n [Clear $pbox] cover] pbody_inner pbody_outer pwell
     lassign [::rings::cell ring_ndummy p [Clear [::layout::measure {dummy_block $sizes n $dnx 0}]]] \
         ndummy_inner ndummy_outer
     lassign [::rings::cell ring_pdummy n [Clear [::layout::measure {dummy_block $sizes p $dpx $py0}]] cover] \
