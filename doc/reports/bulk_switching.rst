@@ -33,7 +33,7 @@ pad_cell holds the series resistor of four res_high_po strips (79.9 Ohm at tt, 9
 
 The main pfet has 25 fingers, an odd count, so the last strip of its row lies on in. The edge finger beyond it takes the net of that strip on both sides (xp_edge_in), so that no off finger stands between in and out (Ossamux Design Review, finding R2).
 
-The plain gate that the layouts draw today (plain_switch, nfet 180/0.25, pfet 190/0.25, half-size dummies in the switch rows, both bodies on the rails, with plain_driver) was put in the same mux8 and ossamux for comparison. ``bin/ossamux netlist`` writes that pair to ``build/cells/plain``.
+The plain gate that the layouts drew before the bulk-switched channel (plain_switch, nfet 180/0.25, pfet 190/0.25, half-size dummies in the switch rows, both bodies on the rails, with plain_driver) was put in the same mux8 and ossamux for comparison. ``bin/ossamux netlist`` writes that pair to ``build/cells/plain``.
 
 2 Runs
 ======

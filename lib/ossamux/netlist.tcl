@@ -22,8 +22,8 @@ namespace eval ::ossamux::netlist {
     }
 }
 
-# Cells written to cells/. The plain_ cells are the plain transmission gate
-# that the layout draws today, with both bodies on the rails.
+# Cells written to cells/. The plain_ cells are the plain transmission gate,
+# with both bodies on the rails, kept as schematics for comparison runs.
 proc ::ossamux::netlist::cells {} {
     return {iso_nfet tg_switch gate_driver mux_channel mux8 pad_cell ossamux
             plain_switch plain_driver plain_channel}
@@ -427,7 +427,7 @@ proc ::ossamux::netlist::ossamux {sizes} {
 }
 
 # ----------------------------------------------------------------------------
-# Plain cells, as drawn today
+# Plain cells, kept for comparison runs
 # ----------------------------------------------------------------------------
 
 proc ::ossamux::netlist::plain_switch {sizes {name plain_switch}} {
