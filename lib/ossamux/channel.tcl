@@ -8,6 +8,7 @@ package require ossamux::ngspice
 package require ossamux::bench
 package require ossamux::sizes
 package require ossamux::equations
+package require ossamux::junctions
 
 namespace eval ::ossamux::channel {
     namespace export run measure hand projection kit wells netlist
@@ -325,12 +326,7 @@ proc ::ossamux::channel::Node {node map prefix} {
 # Net of a node: the local name after the last instance, less the piece
 # suffix of an rc extraction (out__label4xt13 is a piece of out)
 proc ::ossamux::channel::Net {node} {
-    set local [lindex [split $node .] end]
-    set cut [string first __ $local]
-    if {$cut > 0} {
-        set local [string range $local 0 [expr {$cut - 1}]]
-    }
-    return $local
+    return [ossamux::junctions::net [lindex [split $node .] end]]
 }
 
 # ----------------------------------------------------------------------------

@@ -3,11 +3,11 @@
 # ----------------------------------------------------------------------------
 
 namespace eval ::ossamux::junctions {
-    namespace export restore
+    namespace export restore net
 }
 
 # Net of a piece of an extracted net (out__label4xt13 is out)
-proc ::ossamux::junctions::Net {node} {
+proc ::ossamux::junctions::net {node} {
     return [regsub {__.*$} $node {}]
 }
 
@@ -57,7 +57,7 @@ proc ::ossamux::junctions::restore {from to} {
             }
         }
         lassign $fields - drain - source
-        if {[Net $drain] eq [Net $source] && [dict get $values as] == 0 && [dict get $values ps] == 0} {
+        if {[net $drain] eq [net $source] && [dict get $values as] == 0 && [dict get $values ps] == 0} {
             regsub {\sas=\S+} $line " as=[dict get $values ad]" line
             regsub {\sps=\S+} $line " ps=[dict get $values pd]" line
             incr changed

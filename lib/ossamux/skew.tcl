@@ -4,6 +4,7 @@
 
 package require ossamux::deck
 package require ossamux::ngspice
+package require ossamux::junctions
 
 namespace eval ::ossamux::skew {
     namespace export deck simulate wave_file measures waveform crossing worst \
@@ -490,8 +491,7 @@ namespace eval ::ossamux::skew {
 # Net of a node of a flat extracted netlist, where the pieces of a net
 # are named NET__suffix
 proc ::ossamux::skew::Net {node} {
-    regsub {__.*$} $node {} net
-    return $net
+    return [ossamux::junctions::net $node]
 }
 
 # Gate nodes of each group, from the subcircuit of a flat extracted netlist.
