@@ -5,7 +5,7 @@ Bulk Switching
 1 Design
 ========
 
-Each channel of mux8 is a bulk-switched transmission gate. The main nfet sits in an isolated p-well (net nbody) in deep n-well, and the main pfet in an n-well of its own (net pbody). While the channel is selected, two body switches tie both wells to the channel input, so that neither main device carries a body effect and the Ron peak of the plain gate near 1.0 V disappears. While the channel is off, two more body switches hold nbody on vss and pbody on vdd, so the off state and its junction bias are those of the plain gate. The charge-cancelling dummies sit in wells of their own on the rails. Their size, the release offset of the body phases and the side ratio of the main pfet were set by the release-offset study of section 4.
+Each channel of mux8 is a bulk-switched transmission gate. The main nfet sits in an isolated p-well (net nbody) in deep n-well, and the main pfet in an n-well of its own (net pbody). While the channel is selected, two body switches tie both wells to the channel input, so that neither main device carries a body effect and the worst Ron falls by a factor of three to six and moves from 1.03 V to about 1.13 V (section 3). While the channel is off, two more body switches hold nbody on vss and pbody on vdd, so the off state and its junction bias are those of the plain gate. The charge-cancelling dummies sit in wells of their own on the rails. Their size, the release offset of the body phases and the side ratio of the main pfet were set by the release-offset study of section 4.
 
 The devices of tg_switch are listed in the following table. Widths and lengths are in um, and every finger carries the diffusion area and perimeter that the layout will draw.
 

@@ -65,7 +65,7 @@ The sum of the three paths equals the pin current of the same run to every print
 4 Energy
 ========
 
-The greatest energy of one select change at each corner is given in the following table (run: energy run). The row is a stretch row of at most 1 pJ at every corner.
+The greatest energy of one select change between two inputs at 0.9 V at each corner is given in the following table (run: energy run). The row is a stretch row of at most 1 pJ at every corner.
 
 ========= ============= ========
 Corner    energy_pj     Change
@@ -76,7 +76,7 @@ ss_cold   1.368         0 to 1
 ff_hot    1.781         0 to 1
 ========= ============= ========
 
-The row is missed at every corner, by 37 to 78 %, and stands in signoff/pending. Every change draws the same energy on the schematic.
+The row is missed at every corner, by 37 to 78 %, and stands in signoff/pending. Every change between inputs at 0.9 V draws the same energy on the schematic. A change whose out falls from 1.8 V to 0 V draws several times more from vdd and misses the row by far more, because the dummies of the seven off channels are on and couple out to their gate phases, and a change whose out rises returns energy to vdd.
 
 ``make energy`` splits the supply of the change from channel 0 to 1 at tt into its branches. It runs a copy of the ossamux netlist in which each device of gate_driver and tg_switch that touches vdd takes it through an ammeter of its branch, and the energy bench beside it on the netlist itself. The branches are given in the following table (run: branch run).
 
